@@ -1,0 +1,44 @@
+Iroise-Quad chip bench: whole macro, one transient per band
+* ------------------------------------------------------------------------------
+* chip.sp  Whole-macro conversion gain, image rejection and current
+* ------------------------------------------------------------------------------
+.param lo_dbm    = 0
+.param rf_dbm    = -40
+.param f_lo      = 2.4e9
+.param band      = 0
+.param var_code  = 8
+.param bal_code  = 8
+.param tsel_code = 0
+.include benches/supplies.inc
+.include benches/macro.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+set filetype = ascii
+
+* 2.4 GHz band
+tran 20p 70n 20n 10p
+write chip_2g4.raw
+let vi = v(if_ip) - v(if_in)
+let vq = v(if_qp) - v(if_qn)
+let vr = v(rf_in)
+let idd = -i(vdd)
+linearize vi vq vr idd
+wrdata rec_2g4.txt vi vq vr
+let idd_ma = mean(idd)*1e3
+echo "idd_ma = $&idd_ma"
+
+* 5.2 GHz band, Q amplifier crossed
+alterparam f_lo = 5.2e9
+alterparam band = 1
+reset
+tran 10p 70n 20n 5p
+write chip_5g2.raw
+let vi = v(if_ip) - v(if_in)
+let vq = v(if_qp) - v(if_qn)
+let vr = v(rf_in)
+linearize vi vq vr
+wrdata rec_5g2.txt vi vq vr
+.endc
+.end

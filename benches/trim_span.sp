@@ -1,0 +1,45 @@
+Iroise-Quad trim-span bench: quad outputs at the code-grid edges and mid code
+* ------------------------------------------------------------------------------
+* trim_span.sp  Phase and amplitude trim reach from mid code
+* ------------------------------------------------------------------------------
+.param lo_dbm    = 0
+.param rf_dbm    = -40
+.param f_lo      = 2.4e9
+.param band      = 0
+.param var_code  = 8
+.param bal_code  = 8
+.param tsel_code = 0
+.include benches/supplies.inc
+.include benches/front.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach f_lo 2.4e9 5.2e9
+  alterparam f_lo = $f_lo
+  foreach code 8 15 0
+    alterparam var_code = $code
+    alterparam bal_code = 8
+    reset
+    tran 10p 70n 20n 5p
+    let vi = v(ifp_i) - v(ifn_i)
+    let vq = v(ifp_q) - v(ifn_q)
+    let vr = v(rf_in)
+    linearize vi vq vr
+    wrdata rec_{$f_lo}_var_{$code}.txt vi vq vr
+  end
+  foreach code 15 0
+    alterparam var_code = 8
+    alterparam bal_code = $code
+    reset
+    tran 10p 70n 20n 5p
+    let vi = v(ifp_i) - v(ifn_i)
+    let vq = v(ifp_q) - v(ifn_q)
+    let vr = v(rf_in)
+    linearize vi vq vr
+    wrdata rec_{$f_lo}_bal_{$code}.txt vi vq vr
+  end
+end
+.endc
+.end
