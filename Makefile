@@ -37,3 +37,16 @@ build/probes/macro.save: benches/macro.inc tools/npn_probes.py $(SPICE_LEVELS) $
 	python3 tools/npn_probes.py $< xdut build/probes/macro $(SPICE_LEVELS) $(NETLISTS)
 
 include $(wildcard mk/*.mk)
+
+# ------------------------------------------------------------------------------
+# Whole-macro run, tests and sign-off
+# ------------------------------------------------------------------------------
+.PHONY: run check signoff
+
+run: netlists probes irr
+	signoff sim signoff/iroise_quad.toml chip --corner typical
+
+signoff: netlists probes irr
+	signoff run signoff/iroise_quad.toml
+
+check: all test signoff

@@ -175,6 +175,19 @@ def startup():
         show("vce_max_v", peak)
 
 
+def tbus_select():
+    folder = run_dir()
+    for level in ("0", "1"):
+        for code in range(1, 8):
+            path = os.path.join(folder, f"tbus_{level}_{code}.raw")
+            peak, device = vce_max(path, "build/probes/macro.pairs")
+            print(f"* worst Vce, cable at {level} x vdd, code {code}: {device}")
+            show("vce_max_v", peak)
+            values = read_raw(path)
+            upset = max(max(abs(v - values[n][0]) for v in values[n]) for n in STARTUP_NODES)
+            show("rail_upset_mv", upset * 1e3)
+
+
 def mismatch():
     folder = run_dir()
     for band, sense in (("2g4", 1), ("5g2", -1)):
@@ -202,7 +215,7 @@ def trim_span():
         show(f"gain_{band}_db", min(abs(gain[0]), abs(gain[1])) if gain[0] * gain[1] < 0 else 0.0)
 
 
-BENCHES = {"chip": chip, "compression": compression, "startup": startup, "mismatch": mismatch, "trim_span": trim_span}
+BENCHES = {"chip": chip, "compression": compression, "startup": startup, "tbus_select": tbus_select, "mismatch": mismatch, "trim_span": trim_span}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
