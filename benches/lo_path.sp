@@ -123,9 +123,9 @@ echo "idd_lo_path_ma = $&idd"
 * Cases 0 to 4: mid code, varactor code 15 and 1, balun code 15 and 1. Each run
 * settles for 3 ns and then spans exactly 12 (2.4 GHz) or 26 (5.2 GHz) periods.
 foreach fr 2.4e9 5.2e9
-  set band = 5g2
-  if $fr < 3e9
-    set band = 2g4
+  set band = _5g2
+  if $fr = 2.4e9
+    set band = _2g4
   end
   foreach case 0 1 2 3 4
     set ca = 8
@@ -180,38 +180,38 @@ foreach fr 2.4e9 5.2e9
       let pk_q = (maximum(vlo_q) - minimum(vlo_q))*500
       let arm_mv_i = 2*mag(zai)*1000
       let arm_mv_q = 2*mag(zaq)*1000
-      echo "quad_err_{$band}_deg = $&err_lo"
-      echo "arm_quad_err_{$band}_deg = $&err_arm"
-      echo "amp_ratio_{$band}_db = $&ratio_db"
-      echo "arm_r_i_{$band}_ohm = $&r_i"
-      echo "arm_r_q_{$band}_ohm = $&r_q"
-      echo "balun_rin_{$band}_ohm = $&rin_b"
-      echo "arm_amp_i_{$band}_mv = $&arm_mv_i"
-      echo "arm_amp_q_{$band}_mv = $&arm_mv_q"
-      echo "lo_amp_i_{$band}_mv = $&amp_i"
-      echo "lo_amp_q_{$band}_mv = $&amp_q"
-      echo "lo_peak_i_{$band}_mv = $&pk_i"
-      echo "lo_peak_q_{$band}_mv = $&pk_q"
+      echo "quad_err{$band}_deg = $&err_lo"
+      echo "arm_quad_err{$band}_deg = $&err_arm"
+      echo "amp_ratio{$band}_db = $&ratio_db"
+      echo "arm_r_i{$band}_ohm = $&r_i"
+      echo "arm_r_q{$band}_ohm = $&r_q"
+      echo "balun_rin{$band}_ohm = $&rin_b"
+      echo "arm_amp_i{$band}_mv = $&arm_mv_i"
+      echo "arm_amp_q{$band}_mv = $&arm_mv_q"
+      echo "lo_amp_i{$band}_mv = $&amp_i"
+      echo "lo_amp_q{$band}_mv = $&amp_q"
+      echo "lo_peak_i{$band}_mv = $&pk_i"
+      echo "lo_peak_q{$band}_mv = $&pk_q"
     end
     if $case = 1
       let trim = ph_lo - $ph_lo_mid
-      echo "trim_up_{$band}_deg = $&trim"
+      echo "trim_up{$band}_deg = $&trim"
     end
     if $case = 2
       let trim = ph_lo - $ph_lo_mid
-      echo "trim_dn_{$band}_deg = $&trim"
+      echo "trim_dn{$band}_deg = $&trim"
     end
     if $case = 3
       let span = ratio_db - $ratio_mid
-      echo "balun_up_{$band}_db = $&span"
-      echo "lo_amp_i_up_{$band}_mv = $&amp_i"
-      echo "lo_amp_q_up_{$band}_mv = $&amp_q"
+      echo "balun_up{$band}_db = $&span"
+      echo "lo_amp_i_up{$band}_mv = $&amp_i"
+      echo "lo_amp_q_up{$band}_mv = $&amp_q"
     end
     if $case = 4
       let span = ratio_db - $ratio_mid
-      echo "balun_dn_{$band}_db = $&span"
-      echo "lo_amp_i_dn_{$band}_mv = $&amp_i"
-      echo "lo_amp_q_dn_{$band}_mv = $&amp_q"
+      echo "balun_dn{$band}_db = $&span"
+      echo "lo_amp_i_dn{$band}_mv = $&amp_i"
+      echo "lo_amp_q_dn{$band}_mv = $&amp_q"
     end
     destroy all
   end

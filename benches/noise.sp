@@ -23,17 +23,17 @@ crf     rf_blk  rf_in  100p
 * blocks on the signal path
 xbias ibias vb_rf vb_lo vb_casc vb_pair vcm_if idac iif_i iif_q vdd 0 bias
 xmm   rf_in emp_i emn_i emp_q emn_q vb_rf vdd 0 micromixer
-xqi   lop_i lon_i emp_i emn_i ifp_i ifn_i vb_lo vdd 0 quad
-xqq   lop_q lon_q emp_q emn_q ifp_q ifn_q vb_lo vdd 0 quad
-xifi  ifp_i ifn_i if_ip if_in 0 vdd iif_i vcm_if vdd 0 if_amp
-xifq  ifp_q ifn_q if_qp if_qn 0 vdd iif_q vcm_if vdd 0 if_amp
+xqi   0     0     emp_i emn_i ifp_i ifn_i vb_lo vdd 0 quad
+xqq   0     0     emp_q emn_q ifp_q ifn_q vb_lo vdd 0 quad
+xifi  ifp_i ifn_i if_ip if_in if_ip if_in 0 vdd iif_i vcm_if vdd 0 if_amp
+xifq  ifp_q ifn_q if_qp if_qn if_qp if_qn 0 vdd iif_q vcm_if vdd 0 if_amp
 ridac idac 0 10k
 
-* frozen LO on the quad bases
-blopi lop_i 0 v = v(vb_lo) + {0.5*lo_pk*cos(phase)}
-bloni lon_i 0 v = v(vb_lo) - {0.5*lo_pk*cos(phase)}
-blopq lop_q 0 v = v(vb_lo) + {0.5*lo_pk*sin(phase)}
-blonq lon_q 0 v = v(vb_lo) - {0.5*lo_pk*sin(phase)}
+* frozen LO on the quad bases, behind their coupling capacitors
+blopi xqi.bp 0 v = v(vb_lo) + {0.5*lo_pk*cos(phase)}
+bloni xqi.bn 0 v = v(vb_lo) - {0.5*lo_pk*cos(phase)}
+blopq xqq.bp 0 v = v(vb_lo) + {0.5*lo_pk*sin(phase)}
+blonq xqq.bn 0 v = v(vb_lo) - {0.5*lo_pk*sin(phase)}
 
 * IF loads
 rli     if_ip if_in 2k

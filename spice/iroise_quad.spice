@@ -23,8 +23,8 @@ xlst1 tsel1 s1   s1b  vdd_dig vdd vss level_shifter
 xlst2 tsel2 s2   s2b  vdd_dig vdd vss level_shifter
 
 * IF amplifiers, I held straight, Q crossed in the 5.2 GHz band
-xifi  ifp_i ifn_i if_ip if_in vss vdd  iif_i vcm_if vdd vss if_amp
-xifq  ifp_q ifn_q if_qp if_qn swq swqb iif_q vcm_if vdd vss if_amp
+xifi  ifp_i ifn_i if_ip if_in if_ip if_in vss  vdd  iif_i vcm_if vdd vss if_amp
+xifq  ifp_q ifn_q if_qp if_qn if_qp if_qn swq  swqb iif_q vcm_if vdd vss if_amp
 
 * test bus
 xtb   s0 s1 s2 s0b s1b s2b vb_rf vb_lo vb_casc vb_pair vcm_if vtail_i vtail_q
