@@ -190,8 +190,8 @@ def tbus_select():
 
 def mismatch():
     folder = run_dir()
-    for band, sense in (("2g4", 1), ("5g2", -1)):
-        figures = irr(os.path.join(folder, f"rec_{band}.txt"), sense)
+    for band, sense, f_lo in (("2g4", 1, 2.4e9), ("5g2", -1, 5.2e9)):
+        figures = irr(os.path.join(folder, f"rec_{band}.txt"), sense, f_lo + F_IF)
         show(f"irr_{band}_db", figures["irr_db"])
         show(f"yield_{band}", 1.0 if figures["irr_db"] >= 22.0 else 0.0)
 
