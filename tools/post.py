@@ -201,7 +201,7 @@ def trim_span():
     folder = run_dir()
     for band, f_lo, sense in (("2g4", "2.4e9", 1), ("5g2", "5.2e9", -1)):
         def fit(kind, code):
-            return irr(os.path.join(folder, f"rec_{f_lo}_{kind}_{code}.txt"), sense)
+            return irr(os.path.join(folder, f"rec_{f_lo}_{kind}_{code}.txt"), sense, float(f_lo) + F_IF)
         mid = fit("var", 8)
         phase = [fit("var", code)["phase_error_deg"] - mid["phase_error_deg"] for code in (15, 0)]
         gain = [fit("bal", code)["gain_ratio_db"] - mid["gain_ratio_db"] for code in (15, 0)]
