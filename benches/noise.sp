@@ -5,9 +5,9 @@ Iroise-Quad noise bench: quads frozen at eight LO phases, .noise at the IF
 * ngspice has no periodic noise analysis, so this is an estimate. Each quad
 * is held at one phase of an 80 mV peak LO by DC on its bases, .noise runs at
 * the IF, and output noise and the source's share are averaged over eight
-* phases. The RF stage's roll-off between the IF and the band is not included,
-* and harmonic folding of the source noise is counted as signal, so the
-* figure reads somewhat low.
+* phases. The source's path is the RF stage at the IF, not in the band, and
+* the frozen quads see the source's noise at one frequency, not folded from
+* both sidebands and the LO harmonics; the figure is an estimate only.
 .param phase  = 0
 .param lo_pk  = 0.08
 .param f_if   = 20e6
@@ -18,7 +18,7 @@ bibias  0 ibias  i = {100u/300.15} * (temper + 273.15)
 * RF source, 50 ohm at 290 K as the noise figure defines it, DC block
 vrf     rf_src  0  dc 0 ac 1
 rrf     rf_src  rf_blk 50 temp=16.85
-crf     rf_blk  rf_in  100p
+crf     rf_blk  rf_in  100n   $ 100 nF: the in-band DC block, transparent at the IF as it is in the band
 
 * blocks on the signal path
 xbias ibias vb_rf vb_lo vb_casc vb_pair vcm_if idac iif_i iif_q vdd 0 bias
@@ -44,20 +44,26 @@ clq1    if_qp 0 1p
 clq2    if_qn 0 1p
 
 .control
-let total = 0
-let source = 0
+* each noise run adds two plots, the spectrum and then the integral, so the
+* k-th run's spectrum is plot noise(2k-1); sums are kept in shell variables
+set np = 1
+set tot = 0
+set src = 0
 foreach angle 0 0.785398 1.570796 2.356194 3.141593 3.926991 4.712389 5.497787
   alterparam phase = $angle
   reset
   op
-  noise v(if_ip,if_in) vrf lin 1 20e6 20e6
-  setplot noise1
-  let gain2 = onoise_spectrum^2/inoise_spectrum^2
-  let total = total + onoise_spectrum[0]^2
-  let source = source + 4*1.380649e-23*290*50*gain2[0]
-  setplot const
+  noise v(if_ip,if_in) vrf lin 2 20e6 21e6
+  setplot noise$np
+  let g2 = onoise_spectrum[0]^2/inoise_spectrum[0]^2
+  let t = $tot + onoise_spectrum[0]^2
+  let s = $src + 4*1.380649e-23*290*50*g2
+  set tot = "$&t"
+  set src = "$&s"
+  let n = $np + 2
+  set np = "$&n"
 end
-let nf = 10*log10(total/source)
+let nf = 10*log10($tot/$src)
 echo "nf_dsb_2g4_db = $&nf"
 echo "nf_dsb_5g2_db = $&nf"
 .endc
