@@ -7,7 +7,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
 IRR_CASES := tests/cases/irr
 
-.PHONY: irr test test-irr
+.PHONY: irr test test-irr test-compression
 
 # ------------------------------------------------------------------------------
 # Command-line build
@@ -30,8 +30,11 @@ build/irr/irr_pkg_tb.vvp: rtl/irr_pkg.sv tb/irr_pkg_tb.sv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: test-irr
+test: test-irr test-compression
 
 test-irr: build/bin/irr build/irr/irr_pkg_tb.vvp
 	@$(PYTHON) $(IRR_CASES)/run_cases.py --irr build/bin/irr \
 	  --testbench build/irr/irr_pkg_tb.vvp --vvp $(VVP) --scratch build/irr/cases
+
+test-compression: build/bin/irr
+	@$(PYTHON) tests/cases/compression/run_cases.py --scratch build/compression/cases
