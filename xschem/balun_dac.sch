@@ -41,18 +41,18 @@ C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {20 units, 1.25 uA each} 240 -220 0 0 0.2 0.2 {}
 
 T {Fixed units} -300 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=33}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=31}
 C {lab_pin.sym} -180 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} -180 30 0 0 {name=l15 lab=vtail_i}
 C {lab_pin.sym} -180 0 0 0 {name=l16 lab=vdd}
-T {33 units, sets the +-3 dB span} -160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=34}
+T {31 units, sets the +-3 dB span with MFQ} -160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=36}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=vtail_q}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vdd}
-T {34 units, one more than MFI for code 8} 40 -20 0 0 0.2 0.2 {}
+T {36 units, so code 8 gives Q 43 units against 39 on I. The Q arm drive is about 3.8 dB below the I arm at 2.4 GHz, and the pair does not limit fully.} 40 -20 0 0 0.2 0.2 {}
 
 T {Steered units} -300 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=MU0 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}

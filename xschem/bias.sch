@@ -139,14 +139,14 @@ C {lab_pin.sym} 2420 70 0 0 {name=l71 lab=vb_pair}
 C {lab_pin.sym} 2380 100 0 0 {name=l72 lab=vb_pair}
 C {lab_pin.sym} 2420 130 0 0 {name=l73 lab=pa2}
 C {lab_pin.sym} 2420 100 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 250 0 0 {name=RAP w=0.5e-6 l=110.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 250 0 0 {name=RAP w=0.5e-6 l=29.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 220 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2400 280 0 0 {name=l76 lab=pa2}
-T {57.6 kohm, vdd slope 0.2} 2420 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 250 0 0 {name=RBP w=0.5e-6 l=25.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15.2 kohm, vdd slope 0.24. The divider carries 150 uA, so vb_pair falls only 0.12 V when ibias is gone and the balun pair Vce stays under 1.5 V.} 2420 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 250 0 0 {name=RBP w=0.5e-6 l=8.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 220 0 0 {name=l77 lab=pa2}
 C {lab_pin.sym} 2600 280 0 0 {name=l78 lab=vss}
-T {13.5 kohm} 2620 240 0 0 0.2 0.2 {}
+T {4.8 kohm} 2620 240 0 0 0.2 0.2 {}
 T {vcm_if} 2900 -30 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2900 100 0 0 {name=RSV w=0.5e-6 l=576.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 70 0 0 {name=l79 lab=vdd}

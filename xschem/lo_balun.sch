@@ -73,6 +73,14 @@ C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RLP w=4e-6 l=1.27e-6 model=rppd body=vs
 C {lab_pin.sym} 400 270 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 400 330 0 0 {name=l32 lab=outp}
 T {100 ohm, as RLN} 420 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RKN w=0.5e-6 l=57.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 270 0 0 {name=l41 lab=c1}
+C {lab_pin.sym} 600 330 0 0 {name=l42 lab=vss}
+T {30 kohm, 60 uA keeps Q3 on while Q1 is off, so c1 cannot float up toward vb_casc} 620 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RKP w=0.5e-6 l=57.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l43 lab=c2}
+C {lab_pin.sym} 600 430 0 0 {name=l44 lab=vss}
+T {as RKN} 620 390 0 0 0.2 0.2 {}
 
 T {Wire loads} -300 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -200 550 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
