@@ -75,7 +75,8 @@ destroy all
 * Loop gain, both switch states
 * ------------------------------------------------------------------------------
 * Unity crossing by a scan from low frequency, interpolated in log frequency.
-* A loop that never reaches unity gain has no control and is given 0 degrees.
+* A loop that never reaches unity gain, or that starts with positive feedback,
+* is given 0 degrees.
 foreach sw 0 1
   foreach cm 0 1
     set mode = dm
@@ -110,6 +111,7 @@ foreach sw 0 1
     end
     let t20 = (log10(20e6) - log10(freq[k20-1]))/(log10(freq[k20]) - log10(freq[k20-1]))
     let gain_20m = gain[k20-1] + t20*(gain[k20] - gain[k20-1])
+    let dc_sign = real(loop[0])
     if k = 0
       let pm = 0
       let ugf = 0
@@ -118,6 +120,10 @@ foreach sw 0 1
       let lf = log10(freq[k-1]) + t*(log10(freq[k]) - log10(freq[k-1]))
       let ugf = 10^lf/1e6
       let pm = 180 + phase[k-1] + t*(phase[k] - phase[k-1])
+    end
+    * positive feedback at low frequency has no margin, whatever the phase reads
+    if dc_sign le 0
+      let pm = 0
     end
     echo "pm_deg = $&pm"
     echo "ugf_{$mode}_swap{$sw}_mhz = $&ugf"
