@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {balun_dac.sch  4-bit I/Q steering of the balun tails} -300 -700 0 0 0.5 0.5 {}
-T {33 fixed units per side against 1, 2, 4 and 8 steered ones give +-3.0 dB over 7 steps; the extra Q unit centres code 8} -300 -650 0 0 0.25 0.25 {}
+T {31 and 36 fixed units against 1, 2, 4 and 8 steered ones give +-3.0 dB over 7 steps. Each array is one device with a finger a unit, not m copies, because m copies share one mismatch draw in ngspice.} -300 -650 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=iref}
 C {iopin.sym} -300 -580 0 0 {name=p2 lab=d0}
 C {iopin.sym} -300 -560 0 0 {name=p3 lab=d1}
@@ -21,7 +21,7 @@ C {iopin.sym} -300 -380 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 -360 0 0 {name=p13 lab=vss}
 
 T {Reference} -300 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR model=sg13_hv_nmos spiceprefix=X w=8u l=1u ng=2 m=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 0 {name=MR model=sg13_hv_nmos spiceprefix=X w=32u l=1u ng=8 m=1}
 C {lab_pin.sym} -180 -230 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -220 -200 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} -180 -170 0 0 {name=l3 lab=vss}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vss}
 T {1 unit, 25 uA into the PMOS diode} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=20}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=40u l=2u ng=20 m=1}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=pd}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {20 units, 1.25 uA each} 240 -220 0 0 0.2 0.2 {}
 
 T {Fixed units} -300 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=31}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=62u l=2u ng=31 m=1}
 C {lab_pin.sym} -180 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} -180 30 0 0 {name=l15 lab=vtail_i}
 C {lab_pin.sym} -180 0 0 0 {name=l16 lab=vdd}
 T {31 units, sets the +-3 dB span with MFQ} -160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=36}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=72u l=2u ng=36 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=vtail_q}
@@ -61,19 +61,19 @@ C {lab_pin.sym} -220 200 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} -180 230 0 0 {name=l23 lab=s0}
 C {lab_pin.sym} -180 200 0 0 {name=l24 lab=vdd}
 T {1 unit} -160 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MU1 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MU1 model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=2 m=1}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=s1}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
 T {2 units} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MU2 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MU2 model=sg13_hv_pmos spiceprefix=X w=8u l=2u ng=4 m=1}
 C {lab_pin.sym} 220 170 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l30 lab=pd}
 C {lab_pin.sym} 220 230 0 0 {name=l31 lab=s2}
 C {lab_pin.sym} 220 200 0 0 {name=l32 lab=vdd}
 T {4 units} 240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MU3 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MU3 model=sg13_hv_pmos spiceprefix=X w=16u l=2u ng=8 m=1}
 C {lab_pin.sym} 420 170 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=pd}
 C {lab_pin.sym} 420 230 0 0 {name=l35 lab=s3}

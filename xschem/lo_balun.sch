@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 -50 0 0 {name=l14 lab=b2}
 C {lab_pin.sym} 20 -20 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 20 -50 0 0 {name=l16 lab=vss}
 T {Nx=1, as Q1} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 100 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=8u l=1u ng=2 m=16}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 100 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=128u l=1u ng=32 m=1}
 C {lab_pin.sym} -80 70 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -120 100 0 0 {name=l18 lab=vtail}
 C {lab_pin.sym} -80 130 0 0 {name=l19 lab=vss}

@@ -42,30 +42,90 @@ C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R2 w=4e-6 l=0.7e-6 model=rppd body=vss 
 C {lab_pin.sym} 300 70 0 0 {name=l13 lab=e2}
 C {lab_pin.sym} 300 130 0 0 {name=l14 lab=vss}
 
-C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 20 -330 0 0 {name=l15 lab=oin_i}
-C {lab_pin.sym} -20 -300 0 0 {name=l16 lab=vb_rf}
-C {lab_pin.sym} 20 -270 0 0 {name=l17 lab=rf_int}
-C {lab_pin.sym} 20 -300 0 0 {name=l18 lab=vss}
-T {half of Q3 for quad I} 40 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 150 -300 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 170 -330 0 0 {name=l19 lab=oin_q}
-C {lab_pin.sym} 130 -300 0 0 {name=l20 lab=vb_rf}
-C {lab_pin.sym} 170 -270 0 0 {name=l21 lab=rf_int}
-C {lab_pin.sym} 170 -300 0 0 {name=l22 lab=vss}
-T {half of Q3 for quad Q} 190 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q3A1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -330 0 0 {name=l101 lab=oin_i}
+C {lab_pin.sym} -20 -300 0 0 {name=l102 lab=vb_rf}
+C {lab_pin.sym} 20 -270 0 0 {name=l103 lab=rf_int}
+C {lab_pin.sym} 20 -300 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q3A2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 170 0 0 {name=l105 lab=oin_i}
+C {lab_pin.sym} -20 200 0 0 {name=l106 lab=vb_rf}
+C {lab_pin.sym} 20 230 0 0 {name=l107 lab=rf_int}
+C {lab_pin.sym} 20 200 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q3A3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 270 0 0 {name=l109 lab=oin_i}
+C {lab_pin.sym} -20 300 0 0 {name=l110 lab=vb_rf}
+C {lab_pin.sym} 20 330 0 0 {name=l111 lab=rf_int}
+C {lab_pin.sym} 20 300 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3A4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 370 0 0 {name=l113 lab=oin_i}
+C {lab_pin.sym} -20 400 0 0 {name=l114 lab=vb_rf}
+C {lab_pin.sym} 20 430 0 0 {name=l115 lab=rf_int}
+C {lab_pin.sym} 20 400 0 0 {name=l116 lab=vss}
+T {half of Q3 for quad I, four Nx=1 devices (Q3A1 to Q3A4). The kit draws each npn13G2's area with 10% sigma whatever its Nx, so one Nx=4 device per half would split the RF current between the quads with a 14% sigma.} 40 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 150 -300 0 0 {name=Q3B1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 -330 0 0 {name=l117 lab=oin_q}
+C {lab_pin.sym} 130 -300 0 0 {name=l118 lab=vb_rf}
+C {lab_pin.sym} 170 -270 0 0 {name=l119 lab=rf_int}
+C {lab_pin.sym} 170 -300 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 200 0 0 {name=Q3B2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 170 0 0 {name=l121 lab=oin_q}
+C {lab_pin.sym} 130 200 0 0 {name=l122 lab=vb_rf}
+C {lab_pin.sym} 170 230 0 0 {name=l123 lab=rf_int}
+C {lab_pin.sym} 170 200 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 300 0 0 {name=Q3B3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 270 0 0 {name=l125 lab=oin_q}
+C {lab_pin.sym} 130 300 0 0 {name=l126 lab=vb_rf}
+C {lab_pin.sym} 170 330 0 0 {name=l127 lab=rf_int}
+C {lab_pin.sym} 170 300 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 150 400 0 0 {name=Q3B4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 370 0 0 {name=l129 lab=oin_q}
+C {lab_pin.sym} 130 400 0 0 {name=l130 lab=vb_rf}
+C {lab_pin.sym} 170 430 0 0 {name=l131 lab=rf_int}
+C {lab_pin.sym} 170 400 0 0 {name=l132 lab=vss}
+T {half of Q3 for quad Q, as Q3A} 190 -320 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 320 -330 0 0 {name=l23 lab=oip_i}
-C {lab_pin.sym} 280 -300 0 0 {name=l24 lab=vb_rf}
-C {lab_pin.sym} 320 -270 0 0 {name=l25 lab=c2}
-C {lab_pin.sym} 320 -300 0 0 {name=l26 lab=vss}
-T {buffer keeps Q2 under 1.2 V} 340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 450 -300 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 470 -330 0 0 {name=l27 lab=oip_q}
-C {lab_pin.sym} 430 -300 0 0 {name=l28 lab=vb_rf}
-C {lab_pin.sym} 470 -270 0 0 {name=l29 lab=c2}
-C {lab_pin.sym} 470 -300 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q4A1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -330 0 0 {name=l133 lab=oip_i}
+C {lab_pin.sym} 280 -300 0 0 {name=l134 lab=vb_rf}
+C {lab_pin.sym} 320 -270 0 0 {name=l135 lab=c2}
+C {lab_pin.sym} 320 -300 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=Q4A2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 170 0 0 {name=l137 lab=oip_i}
+C {lab_pin.sym} 280 200 0 0 {name=l138 lab=vb_rf}
+C {lab_pin.sym} 320 230 0 0 {name=l139 lab=c2}
+C {lab_pin.sym} 320 200 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=Q4A3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 270 0 0 {name=l141 lab=oip_i}
+C {lab_pin.sym} 280 300 0 0 {name=l142 lab=vb_rf}
+C {lab_pin.sym} 320 330 0 0 {name=l143 lab=c2}
+C {lab_pin.sym} 320 300 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=Q4A4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 370 0 0 {name=l145 lab=oip_i}
+C {lab_pin.sym} 280 400 0 0 {name=l146 lab=vb_rf}
+C {lab_pin.sym} 320 430 0 0 {name=l147 lab=c2}
+C {lab_pin.sym} 320 400 0 0 {name=l148 lab=vss}
+T {buffer keeps Q2 under 1.2 V; each half four Nx=1 devices, as Q3A} 340 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 450 -300 0 0 {name=Q4B1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 -330 0 0 {name=l149 lab=oip_q}
+C {lab_pin.sym} 430 -300 0 0 {name=l150 lab=vb_rf}
+C {lab_pin.sym} 470 -270 0 0 {name=l151 lab=c2}
+C {lab_pin.sym} 470 -300 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 200 0 0 {name=Q4B2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 170 0 0 {name=l153 lab=oip_q}
+C {lab_pin.sym} 430 200 0 0 {name=l154 lab=vb_rf}
+C {lab_pin.sym} 470 230 0 0 {name=l155 lab=c2}
+C {lab_pin.sym} 470 200 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 300 0 0 {name=Q4B3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 270 0 0 {name=l157 lab=oip_q}
+C {lab_pin.sym} 430 300 0 0 {name=l158 lab=vb_rf}
+C {lab_pin.sym} 470 330 0 0 {name=l159 lab=c2}
+C {lab_pin.sym} 470 300 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 450 400 0 0 {name=Q4B4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 370 0 0 {name=l161 lab=oip_q}
+C {lab_pin.sym} 430 400 0 0 {name=l162 lab=vb_rf}
+C {lab_pin.sym} 470 430 0 0 {name=l163 lab=c2}
+C {lab_pin.sym} 470 400 0 0 {name=l164 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CDEC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l31 lab=vb_rf}
