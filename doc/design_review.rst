@@ -1,6 +1,6 @@
-=======================================
+=========================================
 Iroise-Quad design review: cases and runs
-=======================================
+=========================================
 
 The plan of the macro was reviewed before any design work, and its findings
 DR1 to DR19 are listed in "Design review of the Iroise-Quad plan". A second
@@ -30,7 +30,7 @@ where the design stands on it.
        19 to 20 dB with no mismatch.
      - quadgen is centred on the inductor model with every arm load in place
        (terminations, balun inputs, varactors, wiring).
-     - lo_path bench, mid-code quadrature at the three corners, section 5.1.
+     - lo_path bench, mid-code quadrature at the three corners, section 4.1.
        Rows function_typical, function_corners and mismatch_yield_*.
    * - DR2
      - The balun's class-AB input set the network's R, which moved from 58
@@ -38,14 +38,14 @@ where the design stands on it.
      - Each arm ends in an rppd termination, and the balun is AC coupled to
        the arm through 0.3 pF with 5.3 kohm of base bias behind it.
      - lo_path bench, each arm's resistance from the fundamentals of its
-       voltage and current at LO -3, 0 and +3 dBm, section 5.2.
+       voltage and current at LO -3, 0 and +3 dBm, section 4.2.
    * - DR3
      - The balun code moved only R, which gave 0.3 dB at the IF against the
        ±1.5 dB rows.
      - Each balun is an emitter-coupled pair with a PTAT tail steered by the
        balun code, I against Q.
      - Rows trim_span_gain_*. lo_path bench, LO amplitude at the quads
-       against balun code and LO power, section 5.3.
+       against balun code and LO power, section 4.3.
    * - DR4
      - Grounded-emitter HBTs sat at 1.58 to 1.80 V collector-emitter in DC.
      - Pair and cascode in the balun, current buffer Q4 in the micromixer,
@@ -69,7 +69,7 @@ where the design stands on it.
      - Reset selected input 0, so a bias node always sat on the test pin.
      - Select code 0 is open and seven nodes are muxed. Level shifters give
        low outputs while vdd_dig is off.
-     - Project row test_bus_open_code0 (test_bus bench), section 5.4. The
+     - Project row test_bus_open_code0 (test_bus bench), section 4.4. The
        logic reset test is not built yet.
    * - DR8
      - CI time was under-counted once the trim bench and faults run.
@@ -157,21 +157,22 @@ the shortest run that shows it, as the table gives.
        of the two bands.
      - Compression cases in ``make test`` (4 dB drop gives 4.0, 0.5 dB rise
        gives 0.5, mixed signs give the larger). compression_2g4 row,
-       RESULT_R1.
+       0.24 dB worst (slow).
    * - R2
      - Selecting a rail onto a tester cable at 0 V pulls the rail down, and
        the quads reach about 2.2 V collector-emitter.
      - Held for the plan. Each bias node reaches its transmission gate
        through 100 kohm of rppd.
      - Project row vce_max_tbus_select (tbus_select bench, every code, cable
-       of 50 pF at 0 V and at vdd), RESULT_R2.
+       of 50 pF at 0 V and at vdd), 1.421 V worst (fast).
    * - R3
      - With vdd up and ibias absent, cascode bases float and Vce nears 3 V.
      - Held for the plan. vb_lo and vb_casc hang from vdd through
        resistors, vb_rf, vb_pair and vcm_if have pull-ups, and the vb_pair
        divider is stiff.
      - startup bench runs with ibias arriving 4 us after vdd and leaving
-       2 us before it, judged by vce_max_startup, RESULT_R3.
+       2 us before it, judged by vce_max_startup, 1.447 V worst (fast,
+       ibias early).
 
 4. Runs of the LO path
 ======================
@@ -180,6 +181,175 @@ The lo_path bench drives the LO pin through 50 ohm and a DC block into
 quadgen, balun_dac, both baluns and both quads, with every code at its mid
 value unless the table says otherwise. It was run as
 ``signoff sim signoff/iroise_quad.toml lo_path --corner C --at lo_dbm=-3,0,3``
-for each corner on the schematic, on LO_RUN_DATE.
+for each corner on the schematic, on 2026-12-22, with the design of this release.
 
-LO_TABLES
+4.1 Mid-code quadrature (DR1)
+-----------------------------
+
+The quadrature error is the phase between I and Q less 90 degrees, taken
+from the fundamentals at the two network arms and at the two quad LO
+inputs, with both codes at 8 and the LO at 0 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Arms, 2.4 GHz
+     - Quads, 2.4 GHz
+     - Arms, 5.2 GHz
+     - Quads, 5.2 GHz
+   * - slow
+     - -0.19 deg
+     - -1.49 deg
+     - -0.53 deg
+     - 0.63 deg
+   * - typical
+     - 3.06 deg
+     - 2.01 deg
+     - 0.88 deg
+     - 1.60 deg
+   * - fast
+     - 6.92 deg
+     - 6.13 deg
+     - 2.72 deg
+     - 3.11 deg
+
+The plan allowed 5 degrees for the network at any corner. The arms at fast,
+2.4 GHz, are 1.9 degrees over that, because cap_cmim and rppd move together
+and the network is centred 3 degrees off at typical. The whole macro still
+meets function_corners at fast with 24.5 dB (section 5), and the trim takes
+the rest. Re-centring the network is left to the work on the trim.
+
+4.2 Arm resistance against LO power (DR2)
+-----------------------------------------
+
+The arm resistance is the real part of the arm voltage over the arm
+current, both as fundamentals, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arm
+     - LO -3 dBm
+     - LO 0 dBm
+     - LO +3 dBm
+   * - I, 2.4 GHz
+     - 36.84 ohm
+     - 36.85 ohm
+     - 36.84 ohm
+   * - Q, 2.4 GHz
+     - 35.64 ohm
+     - 35.64 ohm
+     - 35.64 ohm
+   * - I, 5.2 GHz
+     - 23.85 ohm
+     - 23.86 ohm
+     - 23.86 ohm
+   * - Q, 5.2 GHz
+     - 30.86 ohm
+     - 30.87 ohm
+     - 30.88 ohm
+
+The arms no longer move with LO power (0.02 ohm over 6 dB, against 3 ohm on
+the plan). The slow and fast corners give the same flatness, with the I arm
+at 2.4 GHz at 36.82 and 36.33 ohm. The values sit below the 76 ohm
+terminations because the varactor banks and the inductor loss load the
+arms, and the network is centred with them in place.
+
+4.3 LO amplitude at the quads (DR3)
+-----------------------------------
+
+The LO amplitude is the fundamental of the differential LO at each quad,
+at 2.4 GHz and the typical corner, for balun codes 1, 8 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Balun code
+     - LO -3 dBm, I / Q
+     - LO 0 dBm, I / Q
+     - LO +3 dBm, I / Q
+   * - 1
+     - 77.3 / 93.2 mV
+     - 82.5 / 111.9 mV
+     - 85.6 / 123.6 mV
+   * - 8
+     - 92.6 / 83.0 mV
+     - 99.4 / 98.2 mV
+     - 103.3 / 107.5 mV
+   * - 15
+     - 107.4 / 71.9 mV
+     - 116.1 / 83.9 mV
+     - 120.9 / 91.0 mV
+
+The balun code moves the I/Q amplitude ratio by +2.72 and -2.76 dB from
+the mid code at LO 0 dBm (+2.63 and -2.67 dB at 5.2 GHz), so it sets the LO
+amplitude as DR3 asks. The pairs do not limit fully. A 6 dB step of LO power
+moves the I amplitude by 0.9 dB and the Q amplitude by 2.2 dB at the mid
+code, because the Q arm drives its balun 3.8 dB less than the I arm. The
+balun DAC gives the Q tail 0.85 dB more current at the mid code to centre
+the ratio at 0 dBm (design failure note "I/Q gain ratio at the mid code,
+fast corner").
+
+4.4 Test bus at code 0 (DR7)
+----------------------------
+
+The test_bus bench drives the select bits through the level shifters and
+holds the pin at 0 V and at 3.3 V. At code 0 no transmission gate is on at
+any corner, and the current drawn from the seven bias nodes is 0.15 nA at
+fast and under 0.1 pA at slow (full sign-off run, section 5).
+
+5. Figures from the sign-off run
+================================
+
+The rows that cover the findings above gave these worst figures in
+``signoff run signoff/iroise_quad.toml`` of 2026-12-22 on the schematic,
+which ended SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Bench, corner
+   * - function_typical
+     - at least 22 dB
+     - 34.77 dB
+     - chip, typical, 2.4 GHz
+   * - function_corners
+     - at least 22 dB
+     - 24.31 dB
+     - chip, fast, 2.4 GHz
+   * - mismatch_yield_2g4, mismatch_yield_5g2
+     - at least 0.95
+     - 1.00 at -20 and 85 C
+     - mismatch, slow
+   * - trim_span_phase_2g4, trim_span_phase_5g2
+     - at least 12 deg
+     - 20.6 and 15.5 deg
+     - trim_span, typical
+   * - trim_span_gain_2g4, trim_span_gain_5g2
+     - at least 1.5 dB
+     - 1.71 and 1.72 dB
+     - trim_span, typical
+   * - vce_max
+     - at most 1.5 V
+     - 1.463 V
+     - chip, fast, LO +3 dBm, RF -20 dBm
+   * - vce_max_startup
+     - at most 1.5 V
+     - 1.447 V
+     - startup, fast
+   * - vce_max_tbus_select
+     - at most 1.5 V
+     - 1.421 V
+     - tbus_select, fast
+   * - test_bus_open_code0
+     - 0
+     - 0
+     - test_bus, every corner
+   * - compression_2g4
+     - at most 1 dB
+     - 0.24 dB
+     - compression, slow

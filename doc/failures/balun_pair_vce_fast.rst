@@ -1,6 +1,6 @@
-======================================================
+============================================
 Balun pair Vce over 1.5 V at the fast corner
-======================================================
+============================================
 
 The first whole-macro run at the three corners (signoff run of
 iroise_quad.toml, schematic netlists) gave 1.593 V on Q1 of the I balun in

@@ -1,6 +1,6 @@
-============================================
+=============================================
 Post step fitted a reference without its tone
-============================================
+=============================================
 
 The mismatch bench at typical with no mismatch samples ended with "reference
 column present but no +fref=HZ" from the irr tool. The records carry the RF

@@ -1,6 +1,6 @@
-=======================================
+========================================
 Mismatch yield held down by the RF split
-=======================================
+========================================
 
 The mismatch bench at slow (40 samples, 85 C, schematic netlists) gave 35 of
 40 samples over 22 dB, in both bands, against 0.95 of them. The worst

@@ -1,6 +1,6 @@
-=============================================
+===========================================
 I/Q gain ratio at the mid code, fast corner
-=============================================
+===========================================
 
 The chip bench at fast (first whole-macro run at the three corners,
 schematic netlists) gave 21.97 dB of image rejection at 2.4 GHz at the mid

@@ -1,6 +1,6 @@
-================================================
+===============================================
 ngspice reads a band name such as 5g2 as 5 giga
-================================================
+===============================================
 
 The lo_path bench printed its 2.4 GHz figures as quad_err_2000000000_deg and
 lost the 5.2 GHz ones. A control variable set to 2g4 or 5g2 is read as a
