@@ -63,7 +63,7 @@ T {Loads} -300 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -200 350 0 0 {name=RLP w=2e-6 l=8.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 320 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -200 380 0 0 {name=l26 lab=outp}
-T {1.1 kohm, 0.44 V drop at 0.4 mA; 2u wide so I and Q loads match to about 1%} -180 340 0 0 0.2 0.2 {}
+T {1.1 kohm, 0.44 V drop at 0.4 mA; 2u wide, four times the area of a 1u load, for I/Q load matching} -180 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=RLN w=2e-6 l=8.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 320 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 0 380 0 0 {name=l28 lab=outn}

@@ -26,4 +26,6 @@ Attempts, each a run of one bench at one corner:
    it falls 0.12 V instead of 0.25 V without ibias. Startup bench, fast:
    1.447 V (ramp 1.347, ibias late 1.392, ibias early 1.447).
 
-Both changes stand.
+Both changes stand. The full sign-off run of 2026-12-22 on the final design
+(schematic netlists) gives 1.463 V in the chip bench, 1.447 V in the startup
+bench and 1.421 V in the tbus_select bench, all at fast.

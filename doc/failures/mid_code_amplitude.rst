@@ -18,3 +18,6 @@ Fix (first attempt): the balun DAC's fixed units were moved from 33 on I and
 I (0.85 dB). Chip bench, fast: 24.53 dB at 2.4 GHz and 38.16 dB at 5.2 GHz,
 gain ratio -0.53 and 0.01 dB. The phase error at fast, 5.8 degrees at
 2.4 GHz, is the network's own corner shift and is left to the trim.
+
+The full sign-off run of 2026-12-22 on the final design (schematic netlists)
+gives 24.31 dB at fast, 2.4 GHz, in the chip bench.
