@@ -12,13 +12,27 @@ Iroise-Quad chip bench: whole macro, one transient per band
 .include benches/supplies.inc
 .include benches/macro.inc
 
+* Trapezoidal integration, because at 80 points a LO period Gear still moved
+* the 5.2 GHz phase error by 0.12 deg when the step was halved. KLU gives the
+* same figures in less time on the whole macro.
+.options method=trap klu
+
+* supply and every npn13G2 collector and emitter
+.save i(vdd)
+.include build/probes/macro.save
+
 .control
 set wr_singlescale
 set wr_vecnames
 set filetype = ascii
 
+* One IF period from 15 ns, maximum step at 80 points a LO period. A window
+* opened at 10 ns still read the 2.4 GHz image rejection 0.2 dB high.
+set t_open = 15n
+set t_stop = 65n
+
 * 2.4 GHz band
-tran 20p 70n 20n 10p
+tran 20p $t_stop $t_open 5p
 write chip_2g4.raw
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)
@@ -33,7 +47,7 @@ echo "idd_ma = $&idd_ma"
 alterparam f_lo = 5.2e9
 alterparam band = 1
 reset
-tran 10p 70n 20n 5p
+tran 20p $t_stop $t_open 2.5p
 write chip_5g2.raw
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)

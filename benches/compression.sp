@@ -12,14 +12,23 @@ Iroise-Quad compression bench: whole macro at 2.4 GHz, -40 and -20 dBm
 .include benches/supplies.inc
 .include benches/macro.inc
 
+* Trapezoidal integration, because at 80 points a LO period Gear still moved
+* the 5.2 GHz phase error by 0.12 deg when the step was halved. KLU gives the
+* same figures in less time on the whole macro.
+.options method=trap klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 
+* one IF period from 15 ns, as in the chip bench
+set t_open = 15n
+set t_stop = 65n
+
 foreach level -40 -20
   alterparam rf_dbm = $level
   reset
-  tran 20p 70n 20n 10p
+  tran 20p $t_stop $t_open 5p
   let vi = v(if_ip) - v(if_in)
   let vq = v(if_qp) - v(if_qn)
   let vr = v(rf_in)

@@ -1,4 +1,4 @@
-* lo_path.sp  LO path quadrature, arm resistance and LO amplitude
+Iroise-Quad LO-path bench: network, baluns and quads
 * ------------------------------------------------------------------------------
 * lo_path.sp  LO path from the LO pin to the quads
 * ------------------------------------------------------------------------------
@@ -48,7 +48,9 @@ xqg lo_c arm_i mid_q arm_q ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vdd 0 quadgen
 * ------------------------------------------------------------------------------
 * Bias rails
 * ------------------------------------------------------------------------------
-* Ideal stand-ins for the bias cell, from a replica Vbe at 0.4 mA.
+* Ideal stand-ins for the bias cell, from a replica Vbe at 0.4 mA. At fast the
+* bias cell's vb_pair sits 0.19 V below this one, so the balun pair's Vce reads
+* about 0.19 V low here against the chip bench.
 ivbe  0 vbe 0.4m
 xqvbe vbe vbe 0 0 npn13G2 Nx=1
 bpair vb_pair 0 v = v(vbe) + 0.5 + 0.8*(vdd - 2.7)
@@ -86,7 +88,7 @@ ienq emn_q 0 0.4m
 * DC headroom
 * ------------------------------------------------------------------------------
 op
-let vce = vector(16)
+let vce = vector(20)
 let vce[0]  = v(xbi.c1) - v(xbi.tail)
 let vce[1]  = v(xbi.c2) - v(xbi.tail)
 let vce[2]  = v(lon_i) - v(xbi.c1)
@@ -103,12 +105,18 @@ let vce[12] = v(outp_q) - v(emp_q)
 let vce[13] = v(outn_q) - v(emp_q)
 let vce[14] = v(outp_q) - v(emn_q)
 let vce[15] = v(outn_q) - v(emn_q)
+let vce[16] = v(xbi.c5) - v(xbi.tail_pre)
+let vce[17] = v(xbi.c6) - v(xbi.tail_pre)
+let vce[18] = v(xbq.c5) - v(xbq.tail_pre)
+let vce[19] = v(xbq.c6) - v(xbq.tail_pre)
+let vce_pre = v(xbi.c5) - v(xbi.tail_pre)
 let vce_pair = v(xbi.c1) - v(xbi.tail)
 let vce_casc = v(lon_i) - v(xbi.c1)
 let vce_quad = v(outp_i) - v(emp_i)
 let vce_max = maximum(vce)
 let vce_min = minimum(vce)
 let itail_i = v(vtail_i)
+echo "vce_balun_pre_v = $&vce_pre"
 echo "vce_balun_pair_v = $&vce_pair"
 echo "vce_balun_casc_v = $&vce_casc"
 echo "vce_quad_v = $&vce_quad"
@@ -146,7 +154,9 @@ foreach fr 2.4e9 5.2e9
     alterparam code_a = $ca
     alterparam code_b = $cb
     reset
-    save arm_i arm_q lop_i lon_i lop_q lon_q vsl1#branch vsc1#branch vsl2#branch vsbi#branch vsbq#branch
+    save src blk arm_i arm_q lop_i lon_i lop_q lon_q vsl1#branch vsc1#branch vsl2#branch vsbi#branch vsbq#branch
+    save xbi.c1 xbi.c2 xbi.tail xbi.c5 xbi.c6 xbi.tail_pre xbq.c1 xbq.c2 xbq.tail xbq.c5 xbq.c6 xbq.tail_pre
+    save outp_i outn_i emp_i emn_i outp_q outn_q emp_q emn_q
     tran 1p 8n 3n 2p
     linearize
     let fr = $fr
@@ -163,6 +173,8 @@ foreach fr 2.4e9 5.2e9
     let zii = mean(iarm_i*cw) - j(mean(iarm_i*sw))
     let ziq = mean(iarm_q*cw) - j(mean(iarm_q*sw))
     let zbin = mean(i(vsbi)*cw) - j(mean(i(vsbi)*sw))
+    let zsrc = mean(v(src)*cw) - j(mean(v(src)*sw))
+    let zblk = mean(v(blk)*cw) - j(mean(v(blk)*sw))
     let ph_arm = abs(ph(zai/zaq))*180/pi
     let ph_lo = abs(ph(zbi/zbq))*180/pi
     let amp_i = 2*mag(zbi)*1000
@@ -186,12 +198,42 @@ foreach fr 2.4e9 5.2e9
       echo "arm_r_i{$band}_ohm = $&r_i"
       echo "arm_r_q{$band}_ohm = $&r_q"
       echo "balun_rin{$band}_ohm = $&rin_b"
+      let zin = 50*zblk/(zsrc - zblk)
+      let zin_r = real(zin)
+      let zin_x = imag(zin)
+      echo "lo_in_r{$band}_ohm = $&zin_r"
+      echo "lo_in_x{$band}_ohm = $&zin_x"
       echo "arm_amp_i{$band}_mv = $&arm_mv_i"
       echo "arm_amp_q{$band}_mv = $&arm_mv_q"
       echo "lo_amp_i{$band}_mv = $&amp_i"
       echo "lo_amp_q{$band}_mv = $&amp_q"
       echo "lo_peak_i{$band}_mv = $&pk_i"
       echo "lo_peak_q{$band}_mv = $&pk_q"
+
+      * Largest Vce of any npn13G2 in the baluns and quads over the record
+      let pk = vector(20)
+      let pk[0] = maximum(v(xbi.c5) - v(xbi.tail_pre))
+      let pk[1] = maximum(v(xbi.c6) - v(xbi.tail_pre))
+      let pk[2] = maximum(v(xbi.c1) - v(xbi.tail))
+      let pk[3] = maximum(v(xbi.c2) - v(xbi.tail))
+      let pk[4] = maximum(v(lon_i) - v(xbi.c1))
+      let pk[5] = maximum(v(lop_i) - v(xbi.c2))
+      let pk[6] = maximum(v(xbq.c5) - v(xbq.tail_pre))
+      let pk[7] = maximum(v(xbq.c6) - v(xbq.tail_pre))
+      let pk[8] = maximum(v(xbq.c1) - v(xbq.tail))
+      let pk[9] = maximum(v(xbq.c2) - v(xbq.tail))
+      let pk[10] = maximum(v(lon_q) - v(xbq.c1))
+      let pk[11] = maximum(v(lop_q) - v(xbq.c2))
+      let pk[12] = maximum(v(outp_i) - v(emp_i))
+      let pk[13] = maximum(v(outn_i) - v(emp_i))
+      let pk[14] = maximum(v(outp_i) - v(emn_i))
+      let pk[15] = maximum(v(outn_i) - v(emn_i))
+      let pk[16] = maximum(v(outp_q) - v(emp_q))
+      let pk[17] = maximum(v(outn_q) - v(emp_q))
+      let pk[18] = maximum(v(outp_q) - v(emn_q))
+      let pk[19] = maximum(v(outn_q) - v(emn_q))
+      let vce_pk = maximum(pk)
+      echo "vce_peak{$band}_v = $&vce_pk"
     end
     if $case = 1
       let trim = ph_lo - $ph_lo_mid

@@ -29,6 +29,12 @@ vibctl  ibctl   0  pwl(0 {ib_init} {t_iup} {ib_init} {t_iup+0.1u} 1
 bibias  0 ibias  i = {100u/300.15} * (temper + 273.15) * v(ibctl)
 
 .include benches/macro.inc
+
+* KLU, same figures in less time
+.options klu
+
+* bias rails and every npn13G2 collector and emitter
+.include build/probes/macro.save
 .save v(xdut.vb_rf) v(xdut.vb_lo) v(xdut.vb_casc) v(xdut.vb_pair) v(xdut.vcm_if)
 +     v(xdut.vtail_i) v(xdut.vtail_q) v(vdd)
 

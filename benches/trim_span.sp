@@ -12,17 +12,30 @@ Iroise-Quad trim-span bench: quad outputs at the code-grid edges and mid code
 .include benches/supplies.inc
 .include benches/front.inc
 
+* Trapezoidal integration, because at 80 points a LO period Gear still moved
+* the 5.2 GHz phase error by 0.12 deg when the step was halved.
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
 
+* one IF period from 15 ns, maximum step at 80 points a LO period
+set t_open = 15n
+set t_stop = 65n
+
 foreach f_lo 2.4e9 5.2e9
   alterparam f_lo = $f_lo
+  if $f_lo < 3e9
+    set t_max = 5p
+  else
+    set t_max = 2.5p
+  end
   foreach code 8 15 0
     alterparam var_code = $code
     alterparam bal_code = 8
     reset
-    tran 10p 70n 20n 5p
+    tran 20p $t_stop $t_open $t_max
     let vi = v(ifp_i) - v(ifn_i)
     let vq = v(ifp_q) - v(ifn_q)
     let vr = v(rf_in)
@@ -33,7 +46,7 @@ foreach f_lo 2.4e9 5.2e9
     alterparam var_code = 8
     alterparam bal_code = $code
     reset
-    tran 10p 70n 20n 5p
+    tran 20p $t_stop $t_open $t_max
     let vi = v(ifp_i) - v(ifn_i)
     let vq = v(ifp_q) - v(ifn_q)
     let vr = v(rf_in)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {balun_dac.sch  4-bit I/Q steering of the balun tails} -300 -700 0 0 0.5 0.5 {}
-T {31 and 36 fixed units against 1, 2, 4 and 8 steered ones give +-3.0 dB over 7 steps. Each array is one device with a finger a unit, not m copies, because m copies share one mismatch draw in ngspice.} -300 -650 0 0 0.25 0.25 {}
+T {33 and 34 fixed units against 1, 2, 4 and 8 steered ones give equal tails at code 8 and +-3.0 dB over 7 steps. Each array is one device with a finger a unit, not m copies, because m copies share one mismatch draw in ngspice.} -300 -650 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=iref}
 C {iopin.sym} -300 -580 0 0 {name=p2 lab=d0}
 C {iopin.sym} -300 -560 0 0 {name=p3 lab=d1}
@@ -41,18 +41,18 @@ C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 T {20 units, 1.25 uA each} 240 -220 0 0 0.2 0.2 {}
 
 T {Fixed units} -300 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=62u l=2u ng=31 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 0 0 0 {name=MFI model=sg13_hv_pmos spiceprefix=X w=66u l=2u ng=33 m=1}
 C {lab_pin.sym} -180 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -220 0 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} -180 30 0 0 {name=l15 lab=vtail_i}
 C {lab_pin.sym} -180 0 0 0 {name=l16 lab=vdd}
-T {31 units, sets the +-3 dB span with MFQ} -160 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=72u l=2u ng=36 m=1}
+T {33 units, sets the +-3 dB span with MFQ} -160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFQ model=sg13_hv_pmos spiceprefix=X w=68u l=2u ng=34 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=pd}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=vtail_q}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vdd}
-T {36 units, so code 8 gives Q 43 units against 39 on I. The Q arm drive is about 3.8 dB below the I arm at 2.4 GHz, and the pair does not limit fully.} 40 -20 0 0 0.2 0.2 {}
+T {34 units, so code 8 gives 41 units to each tail. The baluns limit, so equal tails give equal LO at the quads.} 40 -20 0 0 0.2 0.2 {}
 
 T {Steered units} -300 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 200 0 0 {name=MU0 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}

@@ -21,3 +21,8 @@ gain ratio -0.53 and 0.01 dB. The phase error at fast, 5.8 degrees at
 
 The full sign-off run of 2026-12-22 on the final design (schematic netlists)
 gives 24.31 dB at fast, 2.4 GHz, in the chip bench.
+
+Later change: the skew balanced the ratio at one LO level only. Once each
+balun gained a pre-amplifier that switches its pair fully (design failure
+note "I/Q ratio at the quads following LO power (DR21)"), the fixed units
+went back to 33 and 34, which gives 41 units to each tail at the mid code.
