@@ -28,13 +28,13 @@ build/xschem/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 # npn13G2 probe lists for the Vce figures
 # ------------------------------------------------------------------------------
-SPICE_LEVELS  := spice/iroise_quad.spice spice/rx_front.spice spice/lo_core.spice
+SPICE_LEVELS  := spice/iroise_quad.spice spice/rx_front.spice spice/lo_core.spice spice/inductor.lib
 
 probes: build/probes/macro.save
 
 build/probes/macro.save: benches/macro.inc tools/npn_probes.py $(SPICE_LEVELS) $(NETLISTS)
 	@mkdir -p build/probes
-	python3 tools/npn_probes.py $< xdut build/probes/macro $(SPICE_LEVELS) $(NETLISTS)
+	python3 tools/npn_probes.py --flat lo_core $< xdut build/probes/macro $(SPICE_LEVELS) $(NETLISTS)
 
 include $(wildcard mk/*.mk)
 
@@ -43,10 +43,11 @@ include $(wildcard mk/*.mk)
 # ------------------------------------------------------------------------------
 .PHONY: run check signoff
 
-run: netlists probes irr
+run: netlists probes irr extract
 	signoff sim signoff/iroise_quad.toml chip --corner typical
 
-signoff: netlists probes irr
+signoff: netlists probes irr layout extract
+	signoff run signoff/lo_core.toml
 	signoff run signoff/iroise_quad.toml
 
 check: all test signoff

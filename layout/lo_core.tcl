@@ -21,11 +21,11 @@ set bank_fingers     1
 set bank_r_w         0.5
 set bank_r_l         40.0
 
-set c1_um            25.48
-set c2_um            13.66
+set c1_um            30.0
+set c2_um            11.58
 set rt_w             20.0
-set rti_l            3.65
-set rtq_l            6.28
+set rti_l            4.76
+set rtq_l            9.6
 
 # limiting balun
 set balun_cc_um      14.0

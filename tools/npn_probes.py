@@ -4,15 +4,20 @@
 # ------------------------------------------------------------------------------
 """Flatten a SPICE hierarchy and list each npn13G2's collector and emitter net.
 
-Usage: npn_probes.py DECK INSTANCE OUT_PREFIX FILE...
+Usage: npn_probes.py [--flat CELL]... DECK INSTANCE OUT_PREFIX FILE...
 
 Reads the instance INSTANCE from the bench DECK and the subcircuits from
 FILE..., and writes OUT_PREFIX.save (.save cards for ngspice) and
 OUT_PREFIX.pairs (device, collector node, emitter node), with nodes named
-as ngspice names them.
+as ngspice names them. A cell named by --flat is simulated from its flat
+extraction, where net n of instance x1 inside it is named x1_n.
 """
 import re
 import sys
+
+# kit devices that hold no npn13G2; any other cell must come from FILE...
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+               "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic")
 
 
 def read_subckts(paths):
@@ -45,26 +50,45 @@ def read_subckts(paths):
     return subckts
 
 
-def flatten(subckts, name, path, netmap, found):
+def flatten(subckts, name, path, netmap, found, flat, prefix=None):
+    """prefix is None outside flat cells, else the x1_x2_ start of inner nets."""
     for inst, nodes, cell in subckts[name]["instances"]:
         def net(n):
             if n in netmap:
                 return netmap[n]
-            return "0" if n == "0" else f"{path}.{n}"
+            if n == "0":
+                return "0"
+            return f"{path}.{prefix}{n}" if prefix is not None else f"{path}.{n}"
+        device = f"{path}.{prefix or ''}{inst}"
         if cell == "npn13g2":
-            found.append((f"{path}.{inst}", net(nodes[0]), net(nodes[2])))
+            found.append((device, net(nodes[0]), net(nodes[2])))
         elif cell in subckts:
             ports = subckts[cell]["ports"]
             if len(ports) != len(nodes):
-                sys.exit(f"npn_probes: {path}.{inst} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
-            flatten(subckts, cell, f"{path}.{inst}", dict(zip(ports, map(net, nodes))), found)
+                sys.exit(f"npn_probes: {device} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
+            netmap_inner = dict(zip(ports, map(net, nodes)))
+            if prefix is not None:
+                flatten(subckts, cell, path, netmap_inner, found, flat, f"{prefix}{inst}_")
+            elif cell in flat:
+                flatten(subckts, cell, f"{path}.{inst}", netmap_inner, found, flat, "")
+            else:
+                flatten(subckts, cell, f"{path}.{inst}", netmap_inner, found, flat)
+        elif cell not in KIT_DEVICES:
+            sys.exit(f"npn_probes: {device} is a {cell}, found in no file given")
 
 
 def main():
-    if len(sys.argv) < 5:
+    args = sys.argv[1:]
+    flat = set()
+    while args[:1] == ["--flat"] and len(args) > 1:
+        flat.add(args[1].lower())
+        args = args[2:]
+    if len(args) < 4:
         sys.exit(__doc__)
-    deck, instance, prefix = sys.argv[1], sys.argv[2].lower(), sys.argv[3]
-    subckts = read_subckts(sys.argv[4:])
+    deck, instance, prefix = args[0], args[1].lower(), args[2]
+    subckts = read_subckts(args[3:])
+    for cell in flat - set(subckts):
+        sys.exit(f"npn_probes: --flat {cell} names no cell of the files given")
     bench = read_subckts([deck])[""]["instances"]
     match = [(nodes, cell) for inst, nodes, cell in bench if inst == instance]
     if len(match) != 1 or match[0][1] not in subckts:
@@ -74,7 +98,7 @@ def main():
     if len(ports) != len(nodes):
         sys.exit(f"npn_probes: {instance} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
     found = []
-    flatten(subckts, cell, instance, dict(zip(ports, nodes)), found)
+    flatten(subckts, cell, instance, dict(zip(ports, nodes)), found, flat)
     if not found:
         sys.exit("npn_probes: no npn13G2 found")
     nodes = sorted({n for _, c, e in found for n in (c, e) if n != "0"})

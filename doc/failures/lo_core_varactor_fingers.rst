@@ -49,3 +49,12 @@ vdd, most of it gate to well at the varactors' guard rings and gate bars.
 Fix: not made in the layout. The network must be centred on the varactors as
 they are extracted (one instance per finger) and with the extracted node
 capacitance, after which the lo_core rows are run again.
+
+Outcome: tools/reduce_mos.py now merges the fingers of each instance back
+into one device with the junctions summed, which removed the split and left
+10.1 to 11.5 deg at 5.2 GHz from the wiring and the larger drawn junctions.
+The schematic then took the extracted wiring, junctions and pre_layout=0,
+and C1, C2, RTI and RTQ were re-centred on the extraction (design failure
+note "Network off centre on the drawn wiring"). The extracted core now reads
+-1.39 to 2.06 deg at 2.4 GHz and -1.37 to 0.76 deg at 5.2 GHz over the three
+corners, and ``signoff run signoff/lo_core.toml`` passes.
