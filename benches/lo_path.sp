@@ -2,6 +2,8 @@ Iroise-Quad LO-path bench: network, baluns and quads
 * ------------------------------------------------------------------------------
 * lo_path.sp  LO path from the LO pin to the quads
 * ------------------------------------------------------------------------------
+* Places quadgen, balun_dac, lo_balun and quad from their schematics, with
+* their wire-load estimates, not the drawn lo_core.
 
 .param lo_dbm = 0
 .param freq   = 2.4e9

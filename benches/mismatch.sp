@@ -2,6 +2,8 @@ Iroise-Quad mismatch bench: LO path, RF stage and quads, one sample a run
 * ------------------------------------------------------------------------------
 * mismatch.sp  Untrimmed image rejection at the quad outputs
 * ------------------------------------------------------------------------------
+* lo_core is simulated from its extraction, the other cells from schematics.
+
 .param lo_dbm    = 0
 .param rf_dbm    = -40
 .param f_lo      = 2.4e9

@@ -2,6 +2,9 @@ Iroise-Quad noise bench: quads frozen at eight LO phases, .noise at the IF
 * ------------------------------------------------------------------------------
 * noise.sp  Double-sideband noise figure estimate from frozen quads
 * ------------------------------------------------------------------------------
+* Places quad from its schematic, not the drawn lo_core, because the frozen
+* LO is forced onto the quad's inner base nodes.
+*
 * ngspice has no periodic noise analysis, so this is an estimate. Each quad
 * is held at one phase of an 80 mV peak LO by DC on its bases, .noise runs at
 * the IF, and output noise and the source's share are averaged over eight

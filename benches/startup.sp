@@ -2,6 +2,8 @@ Iroise-Quad startup bench: supply ramp and bias-current order, LO off
 * ------------------------------------------------------------------------------
 * startup.sp  Power-up settling and Vce with ibias early, late and gone
 * ------------------------------------------------------------------------------
+* lo_core is simulated from its extraction, the other cells from schematics.
+
 * Three runs: ibias present as vdd ramps (settling time), ibias arriving 4 us
 * after vdd, and ibias removed 2 us before vdd falls. The LO and RF are off.
 .param lo_dbm    = -300
@@ -30,8 +32,8 @@ bibias  0 ibias  i = {100u/300.15} * (temper + 273.15) * v(ibctl)
 
 .include benches/macro.inc
 
-* KLU, same figures in less time
-.options klu
+* No KLU here: with it the operating point of the powered start failed at ff,
+* 2.7 V and 85 C, where the default solver converges.
 
 * bias rails and every npn13G2 collector and emitter
 .include build/probes/macro.save

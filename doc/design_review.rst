@@ -5,7 +5,8 @@ Iroise-Quad design review: cases and runs
 The plan of the macro was reviewed before any design work, and its findings
 DR1 to DR19 are listed in "Design review of the Iroise-Quad plan". A second
 reading of the plan and the specification raised three more cases (R1 to R3
-here). This document gives, for each, the case that failed, what the design
+here). The review of the first cut raised DR20 to DR26, listed in the second
+round of the same document, and section 6 gives the design's answer to each. This document gives, for each, the case that failed, what the design
 does about it and the run or test that covers it. Runs are named by bench,
 corner and netlist. "Schematic" means the xschem netlists of the leaf cells
 with the hand-written SPICE levels above them, and no layout extracted.
@@ -174,14 +175,15 @@ the shortest run that shows it, as the table gives.
        2 us before it, judged by vce_max_startup, 1.447 V worst (fast,
        ibias early).
 
-4. Runs of the LO path
-======================
+4. Runs of the LO path, first cut
+================================
 
 The lo_path bench drives the LO pin through 50 ohm and a DC block into
 quadgen, balun_dac, both baluns and both quads, with every code at its mid
 value unless the table says otherwise. It was run as
 ``signoff sim signoff/iroise_quad.toml lo_path --corner C --at lo_dbm=-3,0,3``
-for each corner on the schematic, on 2026-12-22, with the design of this release.
+for each corner on the schematic, on 2026-12-22, with the first cut. The
+network, the baluns and the varactor banks have changed since (section 6).
 
 4.1 Mid-code quadrature (DR1)
 -----------------------------
@@ -302,9 +304,11 @@ fast and under 0.1 pA at slow (full sign-off run, section 5).
 5. Figures from the sign-off run
 ================================
 
-The rows that cover the findings above gave these worst figures in
-``signoff run signoff/iroise_quad.toml`` of 2026-12-22 on the schematic,
-which ended SIGNOFF OPEN.
+The rows that cover the findings above gave these worst figures in the
+``.ci/run`` of 2026-12-23 on a clean clone of commit 9a9b5c8, with lo_core
+simulated from its extraction in every bench that places it and the other
+cells from their schematics. ``signoff run signoff/iroise_quad.toml`` ended
+SIGNOFF OPEN and ``signoff run signoff/lo_core.toml`` SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -315,35 +319,39 @@ which ended SIGNOFF OPEN.
      - Bench, corner
    * - function_typical
      - at least 22 dB
-     - 34.77 dB
-     - chip, typical, 2.4 GHz
+     - 48.62 dB
+     - chip, typical, 5.2 GHz
    * - function_corners
      - at least 22 dB
-     - 24.31 dB
+     - 34.81 dB
      - chip, fast, 2.4 GHz
+   * - function_corners_lo_m3, function_corners_lo_p3
+     - at least 22 dB
+     - 35.17 and 34.35 dB
+     - chip, fast, 2.4 GHz, LO -3 and +3 dBm
    * - mismatch_yield_2g4, mismatch_yield_5g2
      - at least 0.95
      - 1.00 at -20 and 85 C
      - mismatch, slow
    * - trim_span_phase_2g4, trim_span_phase_5g2
      - at least 12 deg
-     - 20.6 and 15.5 deg
+     - 16.75 and 17.41 deg
      - trim_span, typical
    * - trim_span_gain_2g4, trim_span_gain_5g2
      - at least 1.5 dB
-     - 1.71 and 1.72 dB
+     - 1.84 and 1.70 dB
      - trim_span, typical
    * - vce_max
      - at most 1.5 V
-     - 1.463 V
+     - 1.363 V
      - chip, fast, LO +3 dBm, RF -20 dBm
    * - vce_max_startup
      - at most 1.5 V
-     - 1.447 V
+     - 1.425 V
      - startup, fast
    * - vce_max_tbus_select
      - at most 1.5 V
-     - 1.421 V
+     - 1.397 V
      - tbus_select, fast
    * - test_bus_open_code0
      - 0
@@ -351,5 +359,163 @@ which ended SIGNOFF OPEN.
      - test_bus, every corner
    * - compression_2g4
      - at most 1 dB
-     - 0.24 dB
+     - 0.23 dB
      - compression, slow
+   * - lo_core quad_err_2g4, quad_err_5g2
+     - -7 to +7 deg
+     - -1.39 to 2.06 and -1.37 to 0.76 deg
+     - lo_core, three corners, extracted
+
+6. Findings on the first cut
+============================
+
+The second round of the review read the first cut's netlists and waveforms.
+Each finding is listed with its failing case, its severity, the fix and the
+run that covers it. DR23 and DR24 concern the model and the trim search,
+which are not built yet, and stay open with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+   * - DR20
+     - The IF records opened at 20 ns while the codes stepped at 0.5 ns,
+       about 2 dB optimistic at typical, 2.4 GHz.
+     - serious
+     - Codes and band are DC levels in place for the operating point, and
+       every IF record opens at 15 ns and ends at 65 ns (design failure
+       note "IF records opened before the codes had settled").
+     - Window moved one IF period later at typical, both bands, final design
+       with the core extracted: phase error moves by 0.025 to 0.049 deg in
+       every bench and code (limit 0.1 deg), and image rejection by at most
+       0.02 dB at the code-grid edges. At the mid code, where the image
+       rejection is 48 to 64 dB, it moves by 0.75 to 2.99 dB against the
+       0.2 dB limit, which is listed in signoff/pending.
+   * - DR21
+     - The baluns did not limit, so the I/Q ratio followed the LO power and
+       a perfect trim at 0 dBm left at most 29.2 dB at -3 dBm.
+     - serious
+     - Each balun has a pre-amplifier (Q5, Q6, 1.2 mA tail) that switches
+       its pair fully at every LO level, and the DAC tails are equal at the
+       mid code (design failure note "I/Q ratio at the quads following LO
+       power (DR21)").
+     - lo_path at LO -3, 0 and +3 dBm, three corners, both bands: the I/Q
+       ratio at the quads moves by at most 0.042 dB and the quadrature by at
+       most 0.42 deg (limits 0.15 dB and 1 deg). Project rows
+       function_corners_lo_m3 and function_corners_lo_p3, 35.17 and
+       34.35 dB worst.
+   * - DR22
+     - CI took 526 CPU-minutes, over 4 hours on a 2-core machine.
+     - serious
+     - Settled starts with shorter records, code pins of the block benches
+       driven through the level shifter's output resistance, KLU in three
+       whole-macro benches, and the extracted core's MOS fingers merged.
+       ``.ci/run`` prints its CPU time.
+     - 209 CPU-minutes in the CI of section 5, still over the 150 that a
+       2-core machine needs, listed in signoff/pending with the attempts.
+   * - DR23
+     - The model-moving fault would be absorbed by the trim.
+     - serious
+     - Not built. The fault is to be aimed at trim_span_phase_2g4 and
+       trim_span_phase_5g2.
+     - Open with the model and the trim bench.
+   * - DR24
+     - The model had no term for the RF path, and would trim 5.2 GHz the
+       wrong way.
+     - serious
+     - Not built. The model is to carry a per-band I/Q offset from a front
+       run.
+     - Open with the model.
+   * - DR25
+     - Drawing lo_core would break the benches that place its children.
+     - minor
+     - lo_core's children stay listed with their schematics. lo_path and
+       noise place them and say so, and every other bench names its
+       netlist in its header.
+     - Every bench printed its figures in the CI of section 5.
+   * - DR26
+     - Image rejection was not converged in the time step, about 2.5 dB
+       high at 5.2 GHz.
+     - serious
+     - Maximum step of 5 ps at 2.4 GHz and 2.5 ps at 5.2 GHz with
+       trapezoidal integration in the IF-record benches (design failure
+       note "Gear integration left the 5.2 GHz phase unconverged").
+     - Step halved at typical, both bands, final design with the core
+       extracted: phase error moves by 0.004 to 0.069 deg in every bench
+       and code (limit 0.1 deg).
+
+6.1 LO path of the repaired design
+----------------------------------
+
+The lo_path bench on the schematics of the repaired cells, with both codes
+at 8, gives the figures below (``signoff sim signoff/iroise_quad.toml lo_path
+--corner C --at lo_dbm=-3,0,3``). The quadrature error is taken at the quad
+LO inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - quad_err at -3 / 0 / +3 dBm, 2.4 GHz
+     - quad_err at -3 / 0 / +3 dBm, 5.2 GHz
+     - amp_ratio spread, 2.4 / 5.2 GHz
+   * - typical
+     - 0.11 / 0.09 / 0.08 deg
+     - 2.00 / 1.85 / 1.69 deg
+     - 0.001 / 0.020 dB
+   * - slow
+     - -1.36 / -1.58 / -1.71 deg
+     - 3.21 / 2.98 / 2.79 deg
+     - 0.040 / 0.027 dB
+   * - fast
+     - 2.10 / 2.21 / 2.33 deg
+     - 1.04 / 0.98 / 0.90 deg
+     - 0.042 / 0.010 dB
+
+The lo_path bench alone adds 30 fF at lo_in and 10 fF between L2 and mid_q
+for the pad and inductor routes, which puts its 5.2 GHz figures about
+2 degrees above the lo_core bench on the extracted core. The network and the
+varactors were centred on the extraction (design failure notes "Network
+moved by the multi-finger varactor bits" and "Network off centre on the
+drawn wiring").
+
+6.2 Cases met while drawing the core
+------------------------------------
+
+Two cases came up on the drawn core that the review did not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Case
+     - Severity
+     - Outcome
+     - Run
+   * - Magic writes every MOS finger as its own device, gives a shared
+       diffusion wholly to one finger and as = 0 to the others, which the
+       kit's MOS wrapper replaces by its own estimate. The 5.2 GHz
+       quadrature read 43 to 44 deg, and the extracted core simulated six
+       times slower than its schematic.
+     - serious
+     - tools/reduce_mos.py merges each instance's fingers back into one
+       device with the drawn junctions summed, and that netlist is the one
+       signed off and simulated.
+     - lo_core bench on the merged extraction: 10.1 to 11.5 deg before the
+       re-centring, within -1.4 to 2.1 deg after it; 14.5 against 56 CPU
+       seconds.
+   * - The kit's Magic rules put the gate-poly-to-well coefficient on every
+       poly shape, transistor gates included, so about 29 fF on lo_in and
+       arm_i and 18 fF on mid_q and arm_q is counted in the device model
+       and in the extraction alike.
+     - minor
+     - The network is centred on the extraction as signed off. Without that
+       term the 5.2 GHz quadrature would read -4.1 to -6.6 deg, inside the
+       row's 7 deg and within the trim's reach.
+     - lo_core bench on a copy of the extraction with the term removed,
+       three corners.

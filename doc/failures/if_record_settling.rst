@@ -45,3 +45,32 @@ Each entry is phase error in degrees and image rejection in dB. These runs
 used the network with its varactor banks repacked to 16 MOS and not yet
 re-centred, so the 5.2 GHz phase error is far from the design's. The settling
 and its limits do not depend on it.
+
+The same check on the final design (re-centred network, limiting baluns,
+lo_core extracted, typical, LO 0 dBm, private copies of the decks with only
+the window moved) gives the figures below, as phase error in degrees and
+image rejection in dB.
+
+======================  =========  ===============  ===============
+Bench and band          Code       15 to 65 ns      65 to 115 ns
+======================  =========  ===============  ===============
+chip, 2.4 GHz           mid        0.075 / 63.15    0.102 / 60.98
+chip, 5.2 GHz           mid        0.423 / 48.62    0.387 / 49.38
+compression, -20 dBm    mid        0.074 / 63.29    0.102 / 61.02
+mismatch, 2.4 GHz       mid        0.065 / 64.40    0.097 / 61.41
+mismatch, 5.2 GHz       mid        -0.461 / 47.88   -0.421 / 48.66
+trim_span, 2.4 GHz      var 15     16.814 / 16.61   16.844 / 16.59
+trim_span, 2.4 GHz      var 0      -19.692 / 15.21  -19.660 / 15.23
+trim_span, 2.4 GHz      bal 15     3.099 / 19.23    3.124 / 19.24
+trim_span, 2.4 GHz      bal 0      -3.411 / 18.09   -3.370 / 18.08
+trim_span, 5.2 GHz      var 15     -30.180 / 11.38  -30.146 / 11.39
+trim_span, 5.2 GHz      var 0      16.952 / 16.53   16.991 / 16.51
+trim_span, 5.2 GHz      bal 15     -4.420 / 19.55   -4.372 / 19.56
+trim_span, 5.2 GHz      bal 0      4.050 / 18.62    4.082 / 18.61
+======================  =========  ===============  ===============
+
+Phase error moves by 0.025 to 0.049 deg everywhere, within 0.1 deg, and the
+code-grid edges move by 0.02 dB at most. At the mid code the image rejection
+is 48 to 64 dB, where 0.2 dB is only 0.002 to 0.005 deg of phase, and it
+moves by 0.75 to 2.99 dB. That misses the 0.2 dB limit and is listed in
+signoff/pending. A later window would cost CPU time that CI does not have.

@@ -53,3 +53,13 @@ All figures are phase errors in degrees. The trim_span bench repeats the
 mismatch deck's mid-code run, so only its edge varactor codes are listed.
 These runs used the same netlists as the table above, with the varactor
 banks repacked and the network not yet re-centred.
+
+On the final design (re-centred network, limiting baluns, lo_core
+extracted, typical, LO 0 dBm, private copies of the decks with only the
+maximum step halved) the phase error moves by 0.015 and 0.042 deg in the
+chip bench (2.4 and 5.2 GHz), 0.015 deg in the compression bench at both
+levels, 0.015 and 0.042 deg in the mismatch bench, and 0.004 to 0.069 deg
+over the ten trim_span records, all within 0.1 deg. The mid-code image
+rejection still moves by 0.75 to 1.8 dB when the step is halved (chip,
+2.4 GHz, 63.15 to 64.69 dB), because at 48 to 64 dB it resolves hundredths
+of a degree.

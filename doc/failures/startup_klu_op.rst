@@ -1,0 +1,22 @@
+==================================================
+Start-up operating point lost with KLU at ff, 2.7 V
+==================================================
+
+The startup bench's third run starts with vdd already up and ibias present,
+so ngspice first solves the macro's normal operating point. At the crossing
+of fast process, 85 C and 2.7 V (benches/crossings.toml, corner
+fast_hot_low, lo_core extracted) that operating point failed: dynamic and
+true gmin stepping and source stepping all gave up, the transient stopped
+with "timestep too small", and the bench printed no figure. The same
+bench passed at the three sign-off corners and at the other three
+crossings.
+
+Cause: the deck had been switched to the KLU solver to save time. A copy of
+the failing run (the powered start alone, same netlist and models) converged
+without KLU and failed with it, so the solver, not the circuit, lost the
+operating point.
+
+Fix: the startup bench runs with ngspice's default solver again, at about
+10 % more CPU on a bench of under a minute. The chip and compression benches
+keep KLU, and their operating points converged at every corner and
+crossing that was run (doc/crossings.rst).
