@@ -15,9 +15,9 @@ Iroise-Quad compression bench: whole macro at 2.4 GHz, -40 and -20 dBm
 .include benches/macro.inc
 
 * Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved. KLU gives the
-* same figures in less time on the whole macro.
-.options method=trap klu
+* the 5.2 GHz phase error by 0.12 deg when the step was halved. No KLU: it
+* lost the operating point at ff, 2.7 V and 85 C.
+.options method=trap
 
 .control
 set wr_singlescale

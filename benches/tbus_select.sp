@@ -18,9 +18,6 @@ Iroise-Quad test-bus select bench: each rail onto a precharged tester cable
 .include benches/macro.inc
 .ic v(tbus) = {tbus_frac*vdd}
 
-* KLU, same figures in less time
-.options klu
-
 * bias rails and every npn13G2 collector and emitter
 .include build/probes/macro.save
 .save v(xdut.vb_rf) v(xdut.vb_lo) v(xdut.vb_casc) v(xdut.vb_pair) v(xdut.vcm_if)

@@ -413,8 +413,9 @@ which are not built yet, and stay open with them.
      - CI took 526 CPU-minutes, over 4 hours on a 2-core machine.
      - serious
      - Settled starts with shorter records, code pins of the block benches
-       driven through the level shifter's output resistance, KLU in three
-       whole-macro benches, and the extracted core's MOS fingers merged.
+       driven through the level shifter's output resistance, and the
+       extracted core's MOS fingers merged. KLU saved 10 to 17 % but lost
+       the operating point at one crossing and was taken out again.
        ``.ci/run`` prints its CPU time.
      - 209 CPU-minutes in the CI of section 5, still over the 150 that a
        2-core machine needs, listed in signoff/pending with the attempts.

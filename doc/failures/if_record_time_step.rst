@@ -28,8 +28,10 @@ Fix: the four IF-record benches integrate with the trapezoidal rule
 (.options method=trap in the deck) at 5 and 2.5 ps, which reads the phase at
 2.5 ps where Gear needs 1.25 ps and costs about 10 % more than Gear at the
 same step. Gear stays the project's default for every other bench. The
-whole-macro benches also use KLU, which gave the same figures to the last
-printed digit and cut the chip bench's 2.4 GHz transient from 87 to 72 s.
+whole-macro benches used KLU at first, which gave the same figures to the
+last printed digit and cut the chip bench's 2.4 GHz transient from 87 to
+72 s, until it lost an operating point at a crossing (design failure note
+"Operating point lost with KLU at ff, 2.7 V").
 
 Halving the step on the final decks (typical, schematic netlists, LO 0 dBm,
 window 15 to 65 ns, 5 and 2.5 ps against 2.5 and 1.25 ps) moved the phase

@@ -1,6 +1,6 @@
-==================================================
-Start-up operating point lost with KLU at ff, 2.7 V
-==================================================
+=========================================
+Operating point lost with KLU at ff, 2.7 V
+=========================================
 
 The startup bench's third run starts with vdd already up and ibias present,
 so ngspice first solves the macro's normal operating point. At the crossing
@@ -16,7 +16,9 @@ the failing run (the powered start alone, same netlist and models) converged
 without KLU and failed with it, so the solver, not the circuit, lost the
 operating point.
 
-Fix: the startup bench runs with ngspice's default solver again, at about
-10 % more CPU on a bench of under a minute. The chip and compression benches
-keep KLU, and their operating points converged at every corner and
-crossing that was run (doc/crossings.rst).
+The chip bench, which also ran with KLU, then failed the same way at the
+same crossing, in all three of its LO conditions.
+
+Fix: no bench uses KLU. startup, tbus_select, chip and compression run with
+ngspice's default solver again, which costs chip and compression about 15 %
+more CPU.

@@ -105,16 +105,17 @@ that keep CI within 120 minutes on a 2-core machine, and the item stands in
 
 Each bench's CPU time for one run is given below. It was measured with
 `/usr/bin/time` on `signoff sim` at one corner, on the 8-core machine while
-other simulations ran, so it can read about 20 % high. The runs per CI come
+other simulations ran, so it reads high: these runs add up to about
+234 CPU-minutes for a CI that measured 209. The runs per CI come
 from the rows.
 
 | Bench | Corner of the measurement | CPU per run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
 | mismatch | slow, no mismatch | 122 s | 80 | 163 |
-| chip | typical | 291 s | 9 | 44 |
-| compression | typical | 208 s | 3 | 10 |
-| trim_span | typical | 460 s | 1 | 8 |
-| tbus_select | typical | 55 s | 3 | 3 |
+| chip | typical | 388 s | 9 | 58 |
+| compression | typical | 272 s | 3 | 14 |
+| trim_span | typical | 439 s | 1 | 7 |
+| tbus_select | typical | 73 s | 3 | 4 |
 | startup | typical | 43 s | 3 | 2 |
 | test_bus, noise, if_loop | typical | 8, 3, 2 s | 3 each | 1 |
 | lo_core.toml, whole run | three corners | 70 s | 1 | 1 |
