@@ -305,7 +305,7 @@ fast and under 0.1 pA at slow (full sign-off run, section 5).
 ================================
 
 The rows that cover the findings above gave these worst figures in the
-``.ci/run`` of 2026-12-23 on a clean clone of commit 9a9b5c8, with lo_core
+``.ci/run`` of 2026-12-23 on a clean clone of commit 23253f5, with lo_core
 simulated from its extraction in every bench that places it and the other
 cells from their schematics. ``signoff run signoff/iroise_quad.toml`` ended
 SIGNOFF OPEN and ``signoff run signoff/lo_core.toml`` SIGNOFF PASS.
@@ -417,8 +417,9 @@ which are not built yet, and stay open with them.
        extracted core's MOS fingers merged. KLU saved 10 to 17 % but lost
        the operating point at one crossing and was taken out again.
        ``.ci/run`` prints its CPU time.
-     - 209 CPU-minutes in the CI of section 5, still over the 150 that a
-       2-core machine needs, listed in signoff/pending with the attempts.
+     - 248 CPU-minutes in the CI of section 5 (209 while KLU was in), still
+       over the 150 that a 2-core machine needs, listed in signoff/pending
+       with the attempts.
    * - DR23
      - The model-moving fault would be absorbed by the trim.
      - serious

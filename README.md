@@ -37,7 +37,7 @@ codes and bias enter from below.
 
 The table gives the figures of `signoff run signoff/iroise_quad.toml` and
 `signoff run signoff/lo_core.toml` in `.ci/run` on a clean clone of commit
-9a9b5c8 on 2026-12-23. lo_core is simulated from its extraction, with its MOS
+23253f5 on 2026-12-23. lo_core is simulated from its extraction, with its MOS
 fingers merged by `tools/reduce_mos.py`, in chip, compression, mismatch,
 trim_span, startup and tbus_select. if_loop, test_bus and noise contain no
 lo_core, and lo_path and noise place lo_core's children from their
@@ -98,15 +98,15 @@ The make targets below cover the work.
 
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
-the machine's core count. The CI run of section 2 took 2265 s of wall time and
-209 CPU-minutes on 8 cores and exited 0. That is over the 150 CPU-minutes
+the machine's core count. The CI run of section 2 took 2266 s of wall time and
+248 CPU-minutes on 8 cores and exited 0. That is over the 150 CPU-minutes
 that keep CI within 120 minutes on a 2-core machine, and the item stands in
 `signoff/pending`.
 
 Each bench's CPU time for one run is given below. It was measured with
 `/usr/bin/time` on `signoff sim` at one corner, on the 8-core machine while
-other simulations ran, so it reads high: these runs add up to about
-234 CPU-minutes for a CI that measured 209. The runs per CI come
+other simulations ran. These runs add up to about 250 CPU-minutes, against
+the 248 that the whole CI measured. The runs per CI come
 from the rows.
 
 | Bench | Corner of the measurement | CPU per run | Runs in CI | CPU-minutes in CI |
