@@ -1,4 +1,4 @@
-* lo_core.sp  Quadrature error of the drawn LO core at the mid code
+Iroise-Quad LO-core bench: quadrature of the drawn core at the mid code
 * ------------------------------------------------------------------------------
 * lo_core.sp  Drawn LO core, quadrature at the quad LO inputs
 * ------------------------------------------------------------------------------
