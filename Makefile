@@ -11,7 +11,7 @@ NETLISTS  := $(SCHEMATIC:xschem/%.sch=build/xschem/%.spice)
 
 .PHONY: all netlists probes
 .DELETE_ON_ERROR:
-all: netlists probes irr
+all: netlists probes irr model
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -43,10 +43,10 @@ include $(wildcard mk/*.mk)
 # ------------------------------------------------------------------------------
 .PHONY: run check signoff
 
-run: netlists probes irr extract
+run: netlists probes irr model extract
 	signoff sim signoff/iroise_quad.toml chip --corner typical
 
-signoff: netlists probes irr layout extract
+signoff: netlists probes irr model layout extract
 	signoff run signoff/lo_core.toml
 	signoff run signoff/iroise_quad.toml
 

@@ -371,8 +371,7 @@ SIGNOFF OPEN and ``signoff run signoff/lo_core.toml`` SIGNOFF PASS.
 
 The second round of the review read the first cut's netlists and waveforms.
 Each finding is listed with its failing case, its severity, the fix and the
-run that covers it. DR23 and DR24 concern the model and the trim search,
-which are not built yet, and stay open with them.
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -423,16 +422,27 @@ which are not built yet, and stay open with them.
    * - DR23
      - The model-moving fault would be absorbed by the trim.
      - serious
-     - Not built. The fault is to be aimed at trim_span_phase_2g4 and
+     - The planted fault bank_b_true_code (bank B wired to the true
+       varactor code in rx_core) is aimed at trim_span_phase_2g4 and
        trim_span_phase_5g2.
-     - Open with the model and the trim bench.
+     - signoff sim of trim_span and trim at typical on a patched copy:
+       phase reach 4.66 and 10.38 deg (limit 12), so both fault entries are
+       caught. The model fitted on the faulty circuit picks varactor codes
+       4 and 9 where the clean circuit gives 8 and 8, and still predicts
+       48.6 and 45.6 dB after trim, which the trim rows would pass.
    * - DR24
      - The model had no term for the RF path, and would trim 5.2 GHz the
        wrong way.
      - serious
-     - Not built. The model is to carry a per-band I/Q offset from a front
-       run.
-     - Open with the model.
+     - The model carries a per-band, code-independent I/Q offset from one
+       front run through the RF stage at the mid code (model_fit.py, run
+       front), on top of the LO-only code grid.
+     - trim bench, three corners, core extracted: the codes that the model
+       picks give at least 30 dB on transistors in both bands at every
+       corner (section 6.3). At typical the LO-only quadrature error at the
+       mid code is 0.09 and -0.42 deg against 0.06 and -0.46 deg of IF phase
+       error from the front run, so on the repaired design the offset is
+       small.
    * - DR25
      - Drawing lo_core would break the benches that place its children.
      - minor

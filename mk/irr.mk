@@ -30,7 +30,7 @@ build/irr/irr_pkg_tb.vvp: rtl/irr_pkg.sv tb/irr_pkg_tb.sv
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: test-irr test-compression
+test: test-irr test-compression test-model test-logic
 
 test-irr: build/bin/irr build/irr/irr_pkg_tb.vvp
 	@$(PYTHON) $(IRR_CASES)/run_cases.py --irr build/bin/irr \
