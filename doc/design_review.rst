@@ -531,3 +531,101 @@ Two cases came up on the drawn core that the review did not name.
        row's 7 deg and within the trim's reach.
      - lo_core bench on a copy of the extraction with the term removed,
        three corners.
+
+6.3 Model and trim bench
+------------------------
+
+The trim bench fits the model at each corner, takes the codes of its trim
+search and simulates the whole macro at those codes with the LO core
+extracted. The table compares the model with the transistors at the chosen
+codes (trim bench in the CI of commit ab976aa, LO 0 dBm, RF -40 dBm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 18 18 18 18
+
+   * - Corner
+     - Band
+     - Codes
+     - Phase error, model / transistors
+     - Image rejection, model / transistors
+     - Conversion gain, model / transistors
+     - Mid-code rejection, model
+   * - typical
+     - 2.4 GHz
+     - 8/8
+     - 0.06 / 0.08 deg
+     - 64.4 / 63.2 dB
+     - 17.52 / 17.57 dB
+     - 64.4 dB
+   * - typical
+     - 5.2 GHz
+     - 8/8
+     - 0.46 / 0.42 deg
+     - 47.9 / 48.6 dB
+     - 17.50 / 17.54 dB
+     - 47.9 dB
+   * - slow
+     - 2.4 GHz
+     - 9/8
+     - 0.59 / 0.90 deg
+     - 45.6 / 42.0 dB
+     - 17.66 / 17.70 dB
+     - 37.2 dB
+   * - slow
+     - 5.2 GHz
+     - 7/8
+     - -1.35 / 0.02 deg
+     - 38.6 / 69.4 dB
+     - 17.65 / 17.69 dB
+     - 38.0 dB
+   * - fast
+     - 2.4 GHz
+     - 7/8
+     - -0.50 / 0.06 deg
+     - 46.9 / 59.2 dB
+     - 17.15 / 17.21 dB
+     - 34.8 dB
+   * - fast
+     - 5.2 GHz
+     - 8/8
+     - -0.67 / -0.71 deg
+     - 44.7 / 44.1 dB
+     - 17.11 / 17.17 dB
+     - 44.7 dB
+
+Every corner keeps at least 42.0 dB after trim on transistors, and the
+conversion gain agrees within 0.06 dB. The largest phase difference, 1.4 deg
+at slow and 5.2 GHz, sits at varactor code 7, where the quadratic through
+the nodes 0, 8 and 15 smooths over the binary bank's carry into its top
+bit. LO-only runs of codes 6, 7, 9 and 10 at the slow and fast corners
+(private copies of benches/model/lo_grid.sp) put the quadrature error 0.3
+to 1.5 deg from the interpolation, 1.4 and 1.5 deg at code 7 and 5.2 GHz.
+The search still picked the code that the LO-only runs show as best there
+(0.002 deg at code 7 against -1.37 deg at code 8), so the error did not
+cost rejection. It is stated in the model's file and the datasheet.
+
+With the codes chosen at 0 dBm, the model gives at least 37.6 dB at LO -3
+and +3 dBm at every corner (project row irr_after_trim_lo_pm3, slow,
+5.2 GHz, -3 dBm). The trim-check run of benches/model.toml simulated that
+worst case on transistors once (section 6.4).
+
+The block runs of the fit were checked once for their step and window at
+typical on the mid code and code 15: halving the 80-points-a-period step
+moved the LO quadrature error by 0.07 deg at most, and a window 5 ns later
+by 0.01 deg. The trim deck itself was checked at slow with the chosen
+codes: a window one IF period later moved its phase error by 0.027 and
+0.035 deg and a halved step by 0.008 and 0.044 deg, within 0.1 deg. Its
+image rejection moved by 0.27 dB at 2.4 GHz (42.0 dB), over the 0.2 dB of
+DR20, which stands with the mid-code case in signoff/pending.
+
+6.4 Worst LO power on transistors
+---------------------------------
+
+The model's lowest rejection after trim at LO -3 and +3 dBm lies at the slow
+corner and -3 dBm (37.6 dB at 5.2 GHz, 42.7 dB at 2.4 GHz, codes chosen at
+0 dBm). ``make trim-check`` ran the trim deck there once on transistors with
+the LO core extracted (benches/model.toml, bench trim_check, 2026-12-23):
+64.96 dB at 5.2 GHz and 40.51 dB at 2.4 GHz, with phase errors of 0.03 and
+1.07 deg. The model is pessimistic at 5.2 GHz for the reason of section 6.3
+and within 2.2 dB at 2.4 GHz.

@@ -14,7 +14,7 @@ IRR_CASES := tests/cases/irr
 # ------------------------------------------------------------------------------
 irr: build/bin/irr
 
-build/irr/irr.vvp: rtl/irr_pkg.sv tools/irr_main.sv
+build/irr/irr.vvp: rtl/number_text_pkg.sv rtl/irr_pkg.sv tools/irr_main.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 

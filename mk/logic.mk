@@ -19,7 +19,7 @@ build/logic/trim_ctrl_reset_tb.vvp: rtl/trim_ctrl.sv tb/trim_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
-build/logic/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/irr_pkg.sv $(LOGIC_MODEL) tb/trim_ctrl_tb.sv
+build/logic/trim_ctrl_tb.vvp: rtl/trim_ctrl.sv rtl/number_text_pkg.sv rtl/irr_pkg.sv $(LOGIC_MODEL) tb/trim_ctrl_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 

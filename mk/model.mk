@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-MODEL_PKG   := rtl/irr_pkg.sv model/iroise_model_pkg.sv
+MODEL_PKG   := rtl/number_text_pkg.sv rtl/irr_pkg.sv model/iroise_model_pkg.sv
 MODEL_CASES := tests/cases/model
 
 .PHONY: model test-model

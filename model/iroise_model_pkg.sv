@@ -3,6 +3,7 @@
 // -----------------------------------------------------------------------------
 package iroise_model_pkg;
   import irr_pkg::*;
+  import number_text_pkg::*;
 
   // ---------------------------------------------------------------------------
   // Bands, codes and grid
@@ -124,63 +125,6 @@ package iroise_model_pkg;
       IF_PHASE_DIFF_DEG:   return {band_name(band), ".if.phase_diff_deg"};
       default:             return "";
     endcase
-  endfunction
-
-  // ---------------------------------------------------------------------------
-  // Text helpers
-  // ---------------------------------------------------------------------------
-  function automatic bit is_digit(byte character);
-    return character >= "0" && character <= "9";
-  endfunction
-
-  // [sign] digits [. digits] [e [sign] digits], at least one mantissa digit
-  function automatic bit is_number_text(string text);
-    int k, digits;
-    k      = 0;
-    digits = 0;
-    if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
-    while (k < text.len() && is_digit(text[k])) begin
-      k++;
-      digits++;
-    end
-    if (k < text.len() && text[k] == ".") begin
-      k++;
-      while (k < text.len() && is_digit(text[k])) begin
-        k++;
-        digits++;
-      end
-    end
-    if (digits == 0) return 0;
-    if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
-      k++;
-      if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
-      digits = 0;
-      while (k < text.len() && is_digit(text[k])) begin
-        k++;
-        digits++;
-      end
-      if (digits == 0) return 0;
-    end
-    return k == text.len();
-  endfunction
-
-  function automatic string lower_case(string text);
-    string lowered;
-    byte   character;
-    lowered = "";
-    for (int k = 0; k < text.len(); k++) begin
-      character = text[k];
-      if (character >= "A" && character <= "Z") character = character - "A" + "a";
-      lowered = {lowered, string'(character)};
-    end
-    return lowered;
-  endfunction
-
-  function automatic bit is_non_finite_text(string text);
-    string word;
-    word = lower_case(text);
-    if (word.len() > 1 && (word[0] == "+" || word[0] == "-")) word = word.substr(1, word.len() - 1);
-    return word == "nan" || word == "inf" || word == "infinity";
   endfunction
 
   // Splits "B.sweep.K.field" into band, point and field. found is 0 when

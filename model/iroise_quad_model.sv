@@ -5,11 +5,15 @@
 // interpolated biquadratically over the varactor and balun codes from the
 // fitted nodes 0, 8 and 15, then pass through the fitted quad law to the IF
 // gain and phase. The model is least accurate between the grid nodes in
-// code. It also takes the LO-power shift measured at mid code as valid for
-// every code, and the RF path and IF offsets as independent of code.
-// Compression comes from a static cubic, and the IF outputs are never
-// clipped. Both outputs are NaN while band or a code is unknown, and beyond
-// the RF level where the cubic turns over.
+// code, and most of all at varactor code 7, where the quadratic smooths over
+// the binary bank's carry into its top bit: LO-only runs of codes 6, 7, 9
+// and 10 at the slow and fast corners put the phase error 0.3 to 1.5 deg
+// away from the interpolation, 1.5 deg at code 7 and 5.2 GHz. It also takes
+// the LO-power shift measured at mid code as valid for every code, and the
+// RF path and IF offsets as independent of code. Compression comes from a
+// static cubic, and the IF outputs are never clipped. Both outputs are NaN
+// while band or a code is unknown, and beyond the RF level where the cubic
+// turns over.
 `timescale 1ns/1ps
 
 module iroise_quad_model (

@@ -22,7 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 RESET_SOURCES = ["rtl/trim_ctrl.sv", "tb/trim_ctrl_reset_tb.sv"]
 # trim_ctrl goes first so that its timescale also covers the packages
-BENCH_HEAD = ["rtl/trim_ctrl.sv", "rtl/irr_pkg.sv"]
+BENCH_HEAD = ["rtl/trim_ctrl.sv", "rtl/number_text_pkg.sv", "rtl/irr_pkg.sv"]
 BENCH_TAIL = ["tb/trim_ctrl_tb.sv"]
 MODEL = ["model/iroise_model_pkg.sv", "model/iroise_quad_model.sv"]
 

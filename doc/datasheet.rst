@@ -1,0 +1,485 @@
+======================================================================
+Iroise-Quad: dual-band 2.4/5.2 GHz quadrature down-converter datasheet
+======================================================================
+
+1. Description
+==============
+
+Iroise-Quad is a quadrature down-converter hard macro for a WLAN receiver on
+IHP SG13G2. It converts an RF input in the 2.4 or 5.2 GHz band to
+differential I and Q outputs at the IF and reaches an image rejection of at
+least 30 dB in both bands and at every corner once its trim codes are set in
+production test.
+
+A single-ended LO is split into I and Q by a dual-band CR-LR network. Its
+parallel L1-C1 arm and series L2-C2 arm resonate at about 3.53 GHz, so the
+arms stay 90 degrees apart at every frequency and have equal amplitude at
+2.4 and 5.2 GHz. MOS varactor banks in both arms trim the phase. Each arm
+drives a limiting balun, a pre-amplifier that fully switches an
+emitter-coupled npn13G2 pair, and the pair's tail current sets the LO
+amplitude at its switching quad. A 4-bit DAC steers the two tails against
+each other to trim the I/Q amplitude ratio. A micromixer converts the 50 ohm
+RF input into a current that the I and Q quads share, and two fully
+differential IF amplifiers with resistive feedback drive the outputs. The
+quadrature sense of the network reverses between the bands, so the band bit
+crosses the Q amplifier's inputs in the 5.2 GHz band, and Q lags I at the
+outputs for RF above the LO in both bands.
+
+The LO core (network, varactor banks, balun DAC, both baluns and both quads)
+is drawn, and every bench that places the whole core simulates its
+extraction. L1 and L2 are lumped models with a Q of 10 and are not drawn. A
+test controller on the 1.2 V supply holds the codes of both bands, the band
+bit and the test-bus select, written through a three-wire test port.
+
+The LO and RF enter on the left of the block diagram, the IF leaves on the
+right, and the trim codes and bias enter from below.
+
+::
+
+            +------------------------ lo_core (drawn) ---------------------------+
+   lo_in ---+--L1--C1+bank A--arm_i--Rt   pre-amp, pair I ---> quad I -----------+--> if_amp I --> if_ip, if_in
+            |                                                    ^               |
+            +--L2--C2+bank B--arm_q--Rt   pre-amp, pair Q ---> quad Q -----------+--> if_amp Q --> if_qp, if_qn
+            |        ^                       ^ tails             ^               |     (band swap)
+            |   varactor code            balun_dac code          |               |
+            +----------------------------------------------------|---------------+
+   rf_in ----------------------------------------------------- micromixer
+   ibias --> bias --> rails and legs of every block --> test_bus --> tbus
+   12 control bits at 1.2 V --> level_shifter (12) --> codes, band, test-bus select
+
+2. Pins
+=======
+
+The macro has the pins below. lo_in sits at 0 V DC through L1 and the I
+termination. rf_in sits at about one Vbe and needs an off-chip DC block.
+
+=============================  =========  ===================================  ==========================================
+Pin                            Direction  Level                                Function
+=============================  =========  ===================================  ==========================================
+vdd, vss                       supply     2.7 to 3.3 V, 0 V                    Analog supply and ground
+vdd_dig                        supply     1.2 V ±10%                           Test controller and level-shifter inputs
+lo_in                          input      0 dBm ±3 dB into 50 ohm              LO at 2.4 or 5.2 GHz
+rf_in                          input      50 ohm, -20 dBm largest              RF, tested 20 MHz above the LO
+ibias                          input      100 µA at 27 C, PTAT                 Bias current, sunk into a diode at about 0.9 V
+if_ip, if_in, if_qp, if_qn     output     common mode 1.35 V                   I and Q outputs, each pair loaded by 2 kohm across it and 1 pF from each pin to ground
+tbus                           analog     0 V to vdd                           Test bus, open at select code 0, after reset and with vdd_dig off
+t_clk, t_data, t_le            input      1.2 V CMOS, t_clk 50 MHz at most     Three-wire test port
+rst_n                          input      1.2 V CMOS, active low               Controller reset, held low until vdd_dig is valid
+=============================  =========  ===================================  ==========================================
+
+3. Electrical characteristics
+=============================
+
+Unless a row states otherwise, the LO is at 0 dBm at the band centre (2.4 or
+5.2 GHz), the RF tone is at -40 dBm and 20 MHz above the LO, both through
+50 ohm, ibias is 100 µA at 27 C and proportional to absolute temperature,
+each IF output pair carries its load of section 2, and both codes are at the
+mid code 8. Rows after trim use the codes that the model's trim search
+picks at that corner (section 4.2). Image rejection is computed from the
+measured IF gain and phase imbalance.
+
+Every row is judged at the corners of the following table, each of which
+moves process, supply, temperature, passives and HBTs together.
+
+=======  =======  =====  =======  ===========  ==========================
+Corner   Process  vdd    vdd_dig  Temperature  Resistors, capacitors, HBT
+=======  =======  =====  =======  ===========  ==========================
+typical  tt       3.0 V  1.2 V    27 C         typical
+slow     ss       2.7 V  1.08 V   -20 C        wcs
+fast     ff       3.3 V  1.32 V   85 C         bcs
+=======  =======  =====  =======  ===========  ==========================
+
+.. generated: electrical
+
+.. Written by tools/datasheet_tables.py from a signoff values.csv.
+
+The figures below come from ``signoff run signoff/iroise_quad.toml`` in the CI
+run of commit ab976aa on 2026-12-23, which ended SIGNOFF PASS. Each is the
+worst of its row at that corner, against the limit of the specification. A
+dash marks a corner at which the row is not judged, and a stretch row gates
+nothing. In the source column, extracted core means transistors with the LO
+core simulated from its extraction and every other cell from its schematic,
+and schematic means transistors from the schematics alone.
+
+======================================================  =============  ====  =======  =====  =====  =====================
+Parameter                                               Limit          Unit  Typical  Slow   Fast   Source
+======================================================  =============  ====  =======  =====  =====  =====================
+Image rejection after trim, 2.4 GHz                     at least 30    dB    63.15    42.04  59.19  extracted core
+Image rejection after trim, 5.2 GHz                     at least 30    dB    48.62    69.38  44.15  extracted core
+Conversion gain, 2.4 GHz, LO -3 dBm                     at least 10    dB    17.50    17.63  17.10  extracted core
+Conversion gain, 5.2 GHz, LO -3 dBm                     at least 10    dB    17.42    17.57  17.04  extracted core
+Gain change at -20 dBm RF, 2.4 GHz                      at most 1      dB    0.15     0.23   0.10   extracted core
+IF amplifier loop phase margin                          at least 55    deg   66.96    70.51  62.12  schematic
+Mismatch yield, 22 dB before trim, 2.4 GHz              at least 0.95        -        1.00   -      extracted core
+Mismatch yield, 22 dB before trim, 5.2 GHz              at least 0.95        -        1.00   -      extracted core
+Supply current at 3.0 V                                 at most 21     mA    11.38    -      -      extracted core
+Phase trim reach each way, 2.4 GHz                      at least 12    deg   16.75    -      -      extracted core
+Phase trim reach each way, 5.2 GHz                      at least 12    deg   17.41    -      -      extracted core
+Amplitude trim reach each way, 2.4 GHz                  at least 1.5   dB    1.84     -      -      extracted core
+Amplitude trim reach each way, 5.2 GHz                  at least 1.5   dB    1.70     -      -      extracted core
+Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm              at most 1.5    V     1.252    1.237  1.363  extracted core
+Largest npn13G2 Vce at power-up                         at most 1.5    V     1.286    1.213  1.425  extracted core
+Image rejection at mid code, typical                    at least 22    dB    48.62    -      -      extracted core
+Image rejection at mid code                             at least 22    dB    48.62    37.29  34.81  extracted core
+Settling time after supply ramp                         at most 10     us    1.00     1.00   0.99   extracted core
+Model conversion gain error                             at most 1      dB    0.04     0.04   0.06   model, extracted core
+Controller testbench failures                           at most 0            0        -      -      RTL and model
+Unknown controller outputs after reset                  at most 0            0        -      -      RTL and model
+Controller routing and DRC violations                   at most 0            0        -      -      flow
+Controller setup slack                                  at least 0     ns    0.788    -      -      flow
+Controller hold slack                                   at least 0     ns    0.133    -      -      flow
+Largest npn13G2 Vce, test-bus switching                 at most 1.5    V     1.358    1.336  1.397  extracted core
+Test-bus gates on at select code 0                      at most 0            0        0      0      schematic
+Image rejection at mid code, LO -3 dBm                  at least 22    dB    50.82    38.23  35.17  extracted core
+Image rejection at mid code, LO +3 dBm, RF -20 dBm      at least 22    dB    46.74    36.67  34.35  extracted core
+Image rejection after trim, LO -3 and +3 dBm            at least 30    dB    45.92    37.60  44.14  model
+Noise figure, DSB estimate, 2.4 GHz (stretch)           at most 12     dB    21.26    20.20  22.53  schematic
+Noise figure, DSB estimate, 5.2 GHz (stretch)           at most 12     dB    21.26    20.20  22.53  schematic
+Image rejection after trim, typical, 2.4 GHz (stretch)  at least 40    dB    63.15    -      -      extracted core
+Image rejection after trim, typical, 5.2 GHz (stretch)  at least 40    dB    48.62    -      -      extracted core
+======================================================  =============  ====  =======  =====  =====  =====================
+
+.. end generated: electrical
+
+4. Trim
+=======
+
+4.1 Trim codes
+--------------
+
+Each band has its own 4-bit varactor code and 4-bit balun code, so the trim
+grid holds 16 by 16 code pairs a band. Both codes reset to the mid code 8,
+at which the network is centred, and leave 8 steps below it and 7 above.
+The codes of the selected band drive the LO core through level shifters.
+The table gives what each code moves.
+
+=============  ====  ===================================================================
+Code           Bits  Effect
+=============  ====  ===================================================================
+Varactor code  4     Bank A across C1 takes the code and bank B in the C2 arm its
+                     inverse, so the arms move in opposite directions and the I/Q
+                     phase changes. The sign of the change reverses between the bands.
+Balun code     4     The balun DAC steers the two PTAT tail currents in opposite
+                     directions, which sets the LO amplitude ratio at the quads and,
+                     through the quads' moderate switching, the I/Q gain ratio at IF.
+=============  ====  ===================================================================
+
+The reach of both codes each way from the mid code, measured at the IF
+outputs, is given in section 3 (trim_span bench, typical, LO core
+extracted).
+
+4.2 Trim search
+---------------
+
+For a corner, the model is fitted from that corner's block runs (section 6)
+and gives image rejection, phase error and gain ratio at LO 0 dBm for all
+256 code pairs of each band. The trim search takes the pair with the
+highest rejection. The trim bench then simulates the whole macro on
+transistors with the LO core extracted at that pair, and its figures are
+the rows after trim in section 3.
+
+The plots and tables of sections 4.2 to 4.4 come from the model_sweep
+bench of benches/model.toml, run at each corner by ``make model-sweep``
+outside CI on 2026-12-23. Its runs that place the LO core simulate its
+extraction, and its quad, IF amplifier and RF-stage runs use the
+schematics. The plots are drawn from its results
+in build/model/ by ``make datasheet-plots``, which runs
+``python3 tools/datasheet_plots.py --model build/model --out doc``.
+
+The search picked the following codes (varactor/balun). The rejection at
+the trim code and at the mid code is the model's, at LO 0 dBm and the band
+centre.
+
+=======  ==========  ===========  ==========  ==========  ===========  ==========
+Corner   2.4 GHz     At trim      At mid      5.2 GHz     At trim      At mid
+         code        code (dB)    code (dB)   code        code (dB)    code (dB)
+=======  ==========  ===========  ==========  ==========  ===========  ==========
+typical  8/8         64.40        64.40       8/8         47.88        47.88
+slow     9/8         45.63        37.22       7/8         38.57        38.00
+fast     7/8         46.93        34.84       8/8         44.67        44.67
+=======  ==========  ===========  ==========  ==========  ===========  ==========
+
+The slow corner's map is shown below. Its 30 dB region holds 12 code pairs
+at 2.4 GHz and 8 at 5.2 GHz. At 5.2 GHz one varactor step below the trim
+code already gives 28.0 to 29.4 dB, so the search must land on the exact
+pair there.
+
+.. figure:: trim_map_slow.png
+
+   Image rejection over the 16 by 16 code grid, slow corner, LO 0 dBm, band
+   centre, with the trim code and the mid code marked (model, model_sweep
+   bench, LO runs on the extracted LO core). Drawn by
+   ``make datasheet-plots``.
+
+4.3 Rejection against LO frequency
+----------------------------------
+
+With the codes held at the pair chosen at the band centre, image rejection
+falls as the LO moves away from the centre. The loss comes from the
+quadrature error, whose largest value over the sweep is 6.8 to 12.4 degrees
+in each band and corner, while the limiting baluns keep the I/Q gain ratio
+within 0.36 dB. The sweep spans 2.10 to 2.70 GHz and 4.80 to 5.60 GHz in
+50 MHz steps.
+
+.. figure:: irr_vs_lo_frequency.png
+
+   Image rejection after trim against LO frequency, LO 0 dBm, codes chosen
+   at the band centre, three corners (model, model_sweep bench, LO runs on
+   the extracted LO core). Drawn by ``make datasheet-plots``.
+
+The table gives the LO range over which the rejection stays at or above
+30 dB, with the edges interpolated linearly in dB between swept points.
+Where the sweep ends above 30 dB, the range reaches beyond it.
+
+=======  ============================  ============================
+Corner   2.4 GHz band (GHz)            5.2 GHz band (GHz)
+=======  ============================  ============================
+typical  2.24 to beyond 2.70           5.05 to 5.42
+slow     2.22 to 2.63                  4.98 to 5.32
+fast     2.25 to beyond 2.70           5.01 to 5.35
+=======  ============================  ============================
+
+4.4 Rejection and gain against LO power
+---------------------------------------
+
+The codes are chosen at LO 0 dBm, and the LO may lie 3 dB either side. With
+those codes, the model gives at least 42.69 dB of image rejection at
+2.4 GHz and 37.60 dB at 5.2 GHz at -3 and +3 dBm over the three corners,
+both at the slow corner and -3 dBm. The limiting baluns hold the conversion
+gain within 0.19 dB over that range at every corner. That worst case was
+simulated once on transistors with the LO core extracted (trim_check bench
+of benches/model.toml, slow, LO -3 dBm, ``make trim-check``): 40.51 dB at
+2.4 GHz and 64.96 dB at 5.2 GHz.
+
+.. figure:: irr_cg_vs_lo_power.png
+
+   Image rejection and conversion gain against LO power, codes chosen at
+   0 dBm, RF at -40 dBm, both bands and three corners, with -3 and +3 dBm
+   marked (model, model_sweep bench, LO runs on the extracted LO core). The
+   model measures the LO-power shift at -3 and +3 dBm and extends it
+   linearly beyond. Drawn by ``make datasheet-plots``.
+
+4.5 Production trim
+-------------------
+
+A production tester trims each band through the test port in the following
+steps.
+
+1. Hold rst_n low until vdd_dig is valid, then release it. Both bands start
+   at the mid code.
+2. Write address 2 with the band bit of the band to trim and the test-bus
+   select at 0.
+3. Apply the LO at the band centre and an RF tone 20 MHz above it, digitise
+   the I and Q outputs and compute image rejection from their gain and
+   phase imbalance.
+4. Write new codes to address 0 (2.4 GHz) or 1 (5.2 GHz) and repeat step 3
+   until the pair with the highest rejection is found. The pair that the
+   trim search picks for the nearest corner is a good start.
+5. After both bands, write address 2 with the lock bit set.
+
+The registers hold their codes only until the next reset or loss of
+vdd_dig, so the codes found in test must be kept outside the macro and
+written again after every reset.
+
+5. Register map
+===============
+
+5.1 Frames
+----------
+
+The three-wire port shifts 12-bit frames, most significant bit first. A
+falling t_le opens a frame, and t_data is sampled on each rising t_clk while
+t_le is low. The rising t_le commits the frame only if exactly 12 bits
+arrived, so a short or long frame changes nothing. The frame is laid out as
+follows.
+
+========  =======  =====================
+Bits      Field    Meaning
+========  =======  =====================
+11:8      address  register address
+7:0       data     register contents
+========  =======  =====================
+
+5.2 Registers
+-------------
+
+The registers are listed below with their reset values.
+
+=======  ===================================  =====================================================  ===========
+Address  Bits 7:4                             Bits 3:0                                               Reset
+=======  ===================================  =====================================================  ===========
+0        varactor code, 2.4 GHz               balun code, 2.4 GHz                                    8, 8
+1        varactor code, 5.2 GHz               balun code, 5.2 GHz                                    8, 8
+2        bit 7 lock, bits 6:4 unused          bits 3:1 test-bus select, bit 0 band (1 is 5.2 GHz)    0
+=======  ===================================  =====================================================  ===========
+
+Other addresses are ignored. The lock bit can only be set, and it is
+cleared by rst_n alone. Once it is set, writes to addresses 0 and 1 are
+ignored, while the band bit and the test-bus select stay writable. No
+register can be read back.
+
+5.3 Test-bus select
+-------------------
+
+The test-bus select connects one bias node to tbus through a high-voltage
+transmission gate, as the table shows. Code 0 leaves tbus open.
+
+====  ==========  =====================================
+Code  Node        Function
+====  ==========  =====================================
+0     none        tbus open
+1     vb_rf       micromixer bias rail
+2     vb_lo       quad base bias rail
+3     vb_casc     balun cascode bias rail
+4     vb_pair     balun pair base bias rail
+5     vcm_if      IF output common-mode reference
+6     vtail_i     I balun tail gate
+7     vtail_q     Q balun tail gate
+====  ==========  =====================================
+
+6. Model
+========
+
+6.1 Scope
+---------
+
+The real-number model (model/iroise_quad_model.sv) is a SystemVerilog
+down-converter for testbenches and for records too long for transistor
+runs. It covers, per band, conversion gain, compression, and the I/Q
+amplitude ratio and phase error against both codes and against LO power.
+It carries the trim search over the full 16 by 16 grid, the image-rejection
+maps of section 4 and the LO-frequency sweep of the rejection bandwidth.
+The test controller's testbench runs the RTL around it.
+
+6.2 Parameters
+--------------
+
+The model reads its parameters from block runs made at the same corner by
+tools/model_fit.py, in the trim bench of every CI run and in the
+model_sweep bench of benches/model.toml outside CI. The table lists the
+runs.
+
+=========================  =========================  ==============================  ===============================================
+Run                        Deck                       Netlist                         Parameters
+=========================  =========================  ==============================  ===============================================
+LO code grid               benches/model/lo_grid.sp   LO core extracted, RF off       LO amplitude at each quad and quadrature error
+                                                                                      at codes 0, 8 and 15 of both codes, and at
+                                                                                      LO -3 and +3 dBm at the mid code
+LO frequency sweep         benches/model/lo_sweep.sp  LO core extracted, RF off       the same at the mid code across each band,
+                                                                                      model_sweep bench only
+Quad law                   benches/model/quad_law.sp  one quad, schematic             conversion of a quad against LO amplitude
+IF amplifiers              benches/model/if_ac.sp     if_amp on quad loads,           IF gain and phase of each channel, which do
+                                                      schematic                       not depend on the codes
+RF stage                   benches/model/             micromixer, schematic           gain at -40 and -20 dBm, for compression
+                           mixer_compression.sp
+Front at the mid code      benches/mismatch.sp        LO core extracted               conversion gain and imbalance through the
+                                                                                      RF stage at the mid code
+=========================  =========================  ==============================  ===============================================
+
+The main fitted values of the model_sweep runs of section 4 are listed
+below. Vq is the scale of the tanh switching law fitted to each quad's
+conversion against LO amplitude, which it follows within 2.4% rms from 49
+to 196 mV at every corner. The LO amplitude is the mean of I and Q, peak
+and differential at the quad bases. The IF gain is the same in both
+channels, and the compression coefficient is the relative change of the RF
+stage's gain per square volt of RF pin amplitude.
+
+=======  ================  =================  ==================  =======  ===============
+Corner   Vq, 2.4 / 5.2     LO at mid code,    Quadrature error    IF gain  Compression
+         GHz (mV)          2.4 / 5.2 GHz      at mid code, 2.4 /  (dB)     coefficient
+                           (mV)               5.2 GHz (deg)                (1/V²)
+=======  ================  =================  ==================  =======  ===============
+typical  45.56 / 45.38     105.0 / 107.4      0.11 / -0.38        5.46     -4.37
+slow     45.34 / 45.17     92.5 / 95.1        -1.50 / -1.37       5.61     -7.78
+fast     48.01 / 47.82     117.4 / 119.3      2.01 / 0.75         5.28     -1.74
+=======  ================  =================  ==================  =======  ===============
+
+6.3 Accuracy
+------------
+
+The model is least accurate between the grid nodes in code, because the LO
+amplitudes and phase error at the quads are interpolated biquadratically
+from codes 0, 8 and 15. The largest error sits at varactor code 7, where the
+quadratic smooths over the binary bank's carry into its top bit. LO-only
+runs of codes 6, 7, 9 and 10 at the slow and fast corners put the
+quadrature error 0.3 to 1.5 deg away from the interpolation, and 1.4 to
+1.5 deg at code 7 and 5.2 GHz. At the codes that the search picked, the
+model's phase error lay within 1.4 deg of the transistors' and its image
+rejection after trim was never more than 3.6 dB above theirs (trim bench,
+three corners, LO core extracted). It also takes the shift with LO power measured at
+the mid code as valid for every code, and extends it linearly beyond -3 and
++3 dBm. In the LO-frequency sweep, the shift measured at the mid code is
+added at the chosen codes. The RF path and the IF amplifiers are taken as
+independent of the codes, compression comes from a static cubic, and the IF
+outputs are never clipped. The model's conversion gain is compared with the
+transistors at the trim code in the trim bench, and the difference is the
+model agreement row of section 3.
+
+7. Layout
+=========
+
+The LO core is drawn by one Magic script (layout/lo_core.tcl) and holds C1,
+C2, the terminations, both varactor banks, both baluns, the balun DAC and
+both quads with their loads. The I half lies left of the core's axis and the
+Q half is its mirror image, so the baluns, their tails and the routes from
+the baluns to the quads match by construction. The DAC sits above the quads
+and feeds the tails down the axis. The plot below is drawn by
+``make layout-png`` from the GDS that ``make layout`` writes.
+
+.. figure:: lo_core_layout.png
+   :width: 90%
+
+   Drawn LO core (build/layout/lo_core.gds).
+
+The table gives the figures of ``signoff run signoff/lo_core.toml`` in the
+CI run of commit ab976aa on 2026-12-23, which ended SIGNOFF PASS. The
+quadrature error is taken at the quad inputs at the mid codes and LO 0 dBm
+(lo_core bench, LO core extracted).
+
+=====================================  ===========  ========================================
+Figure                                 Limit        Value
+=====================================  ===========  ========================================
+Area                                                120750 µm²
+DRC errors                             0            0
+LVS                                    match        match, 111 devices and 35 ports
+Extracted wiring capacitance                        1941 fF
+Quadrature error, 2.4 GHz              -7 to +7°    0.19 / -1.39 / 2.06° (typical, slow, fast)
+Quadrature error, 5.2 GHz              -7 to +7°    -0.36 / -1.37 / 0.76° (typical, slow, fast)
+=====================================  ===========  ========================================
+
+The DRC run leaves out the antenna and density rules. The inductors L1 and
+L2 are not drawn, and the extraction holds capacitance only.
+
+8. Verification and open items
+==============================
+
+The figures of section 3 come from ``signoff run`` on
+signoff/iroise_quad.toml, which CI runs on every change after building the
+netlists, the layout and its extraction, together with
+signoff/lo_core.toml. Each row is judged at the three corners of section 3
+unless it names its own. The model sweeps of section 4 are outside CI and
+come from ``make model-sweep``. The crossings of process and supply beyond
+the three corners are recorded in "Iroise-Quad corner crossings".
+
+The macro is signed off only by a run whose last line reads SIGNOFF PASS.
+In the CI run of commit ab976aa both configurations ended SIGNOFF PASS,
+with the four planted faults of signoff/iroise_quad.toml and the layout
+fault of signoff/lo_core.toml caught. The open items stand in
+signoff/pending, and CI prints them. They are the following.
+
+- The double-sideband noise figure misses its stretch limit of 12 dB, at
+  20.2 to 22.5 dB over the three corners (noise bench, schematic). It is an
+  estimate from ``.noise`` with the quads frozen at eight LO phases,
+  because ngspice has no periodic noise analysis. A stretch row gates
+  nothing.
+- The CPU time of CI is over its budget. The clean-clone run of commit
+  ab976aa took 284 CPU-minutes against the 150 that keep CI within
+  120 minutes on two cores, and the 80 mismatch runs take about 160 of
+  them.
+- The check that image rejection at the mid code does not move when the IF
+  window opens one period later misses its 0.2 dB bound. The move is
+  0.75 to 2.99 dB in the chip, compression and mismatch benches, while the
+  phase error moves by less than 0.05 degrees against its 0.1 degree
+  bound. At 48 to 64 dB of rejection, 0.2 dB is 0.002 to 0.005 degrees of
+  phase. The trim bench at slow moves by 0.27 dB at 2.4 GHz, where it
+  reads 42.0 dB, and its phase error by 0.03 degrees.

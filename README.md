@@ -12,8 +12,14 @@ over corners.
 
 The LO core (network, varactor banks, balun DAC, both baluns and both quads)
 is drawn by one Magic script and simulated from its extraction in every bench
-that places it. The other cells are simulated from their schematics. The trim
-bench, the real-number model and the test controller are not built yet.
+that places it. The other cells are simulated from their schematics. A
+real-number SystemVerilog model, fitted at each corner from short block
+runs, carries the 16 by 16 trim map of each band, and its trim search picks
+the codes at which the trim bench simulates the whole macro on transistors.
+The test controller behind the three-wire test port is synthesisable
+SystemVerilog, runs around the model in a self-checking testbench, and goes
+through the kit's stock OpenROAD flow. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -37,23 +43,26 @@ codes and bias enter from below.
 
 The table gives the figures of `signoff run signoff/iroise_quad.toml` and
 `signoff run signoff/lo_core.toml` in `.ci/run` on a clean clone of commit
-23253f5 on 2026-12-23. lo_core is simulated from its extraction, with its MOS
-fingers merged by `tools/reduce_mos.py`, in chip, compression, mismatch,
-trim_span, startup and tbus_select. if_loop, test_bus and noise contain no
-lo_core, and lo_path and noise place lo_core's children from their
+ab976aa on 2026-12-23, where both ended SIGNOFF PASS. lo_core is simulated
+from its extraction, with its MOS fingers merged by `tools/reduce_mos.py`, in
+chip, compression, mismatch, trim_span, trim, startup and tbus_select, and
+in the model's block runs that place it. if_loop, test_bus and noise contain
+no lo_core, and lo_path and noise place lo_core's children from their
 schematics. Each figure is the worst over the corners that the row names.
-lo_core.toml ended SIGNOFF PASS and iroise_quad.toml SIGNOFF OPEN, so the
-macro is not signed off.
+The datasheet gives every row at each corner.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
+| Image rejection after trim, 2.4 / 5.2 GHz | at least 30 dB | 42.04 / 44.15 dB | trim, slow / fast, core extracted, codes from the model's search |
+| Image rejection after trim, typical (stretch) | at least 40 dB | 63.15 / 48.62 dB | trim, typical, core extracted |
+| Image rejection after trim at LO -3 and +3 dBm, 0 dBm codes | at least 30 dB | 37.60 dB | trim, slow, 5.2 GHz, LO -3 dBm, model fitted at the corner |
+| Model conversion gain against the transistors at the trim codes | at most 1 dB | 0.06 dB | trim, fast, core extracted |
 | Conversion gain, 2.4 / 5.2 GHz, LO -3 dBm | at least 10 dB | 17.10 / 17.04 dB | chip, fast, core extracted |
-| Conversion gain at LO 0 dBm, 2.4 / 5.2 GHz | | 17.57 / 17.54 dB | chip, typical, core extracted |
+| Conversion gain at LO 0 dBm, 2.4 / 5.2 GHz | | 17.57 / 17.54 dB | trim, typical, core extracted |
 | Image rejection at the mid code, typical, 2.4 / 5.2 GHz | at least 22 dB | 63.15 / 48.62 dB | chip, typical, core extracted |
 | Image rejection at the mid code, every corner, LO 0 dBm | at least 22 dB | 34.81 dB | chip, fast, 2.4 GHz, core extracted |
 | Image rejection at the mid code, every corner, LO -3 dBm | at least 22 dB | 35.17 dB | chip, fast, 2.4 GHz, core extracted |
 | Image rejection at the mid code, every corner, LO +3 dBm, RF -20 dBm | at least 22 dB | 34.35 dB | chip, fast, 2.4 GHz, core extracted |
-| Image rejection after trim, both bands | at least 30 dB | not measured | trim bench not built |
 | Gain change, small signal to -20 dBm, 2.4 GHz | at most 1 dB | 0.23 dB | compression, slow, core extracted |
 | IF amplifier loop phase margin | at least 55 deg | 62.1 deg | if_loop, fast, schematic |
 | Mismatch yield at 22 dB, 40 samples, 2.4 and 5.2 GHz | at least 0.95 | 1.00 at -20 and 85 C | mismatch, slow, core extracted |
@@ -65,23 +74,35 @@ macro is not signed off.
 | Largest npn13G2 Vce, bias rail switched onto a 50 pF cable | at most 1.5 V | 1.397 V | tbus_select, fast, core extracted |
 | Test-bus gates on at select code 0 | 0 | 0 | test_bus, every corner, schematic |
 | Settling after the supply ramp | at most 10 us | 1.00 us | startup, slow, core extracted |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (182 frames) | logic, RTL around the model fitted at typical, Icarus |
+| Controller routing violations, setup and hold slack, 5 % derate | 0, at least 0 ns | 0, 0.788 ns, 0.133 ns | flow, stock OpenROAD flow, slow and fast libraries |
 | Noise figure, double sideband (estimate, stretch) | at most 12 dB | 22.5 dB, missed | noise, fast, schematic |
 | LO core: quadrature error at the quads, 2.4 / 5.2 GHz | -7 to +7 deg | -1.39 to 2.06 / -1.37 to 0.76 deg | lo_core, three corners, extracted |
 | LO core: DRC errors, LVS | 0, match | 0, match | lo_core.toml |
 | LO core: area | | 120750 um2 | lo_core.toml |
-| Model agreement, logic bench, reset, controller flow | | not measured | not built |
 
-The I/Q ratio no longer follows the LO power. At fast, 2.4 GHz, the mid code
-gives 35.17, 34.81 and 34.35 dB at LO -3, 0 and +3 dBm (chip bench, core
-extracted), and the lo_path bench moves the I/Q amplitude ratio at the quads
-by at most 0.05 dB and their quadrature by at most 0.42 deg over that range
-at the three corners in both bands (schematic).
+The trim bench fits the model from block runs at its own corner (LO-only
+runs of the front over a 3 by 3 code grid and at LO -3 and +3 dBm, a quad
+law, the IF amplifiers in AC, the RF stage at two levels and one front run
+through the RF stage at the mid code), searches all 256 code pairs a band
+on it, and simulates the macro at the chosen codes. At the slow corner,
+where the model's rejection at LO -3 dBm with the 0 dBm codes is lowest,
+the same codes gave 40.51 dB at 2.4 GHz and 64.96 dB at 5.2 GHz on
+transistors (`make trim-check`, outside CI). The model's accuracy against
+the transistors is in doc/design_review.rst, section 6.3.
 
-Rows that are missed or not measured stand in `signoff/pending` with their
-reason, and CI prints that list. It also holds two project items that are
-missed: the CPU time of CI, and the window-shift check of the IF records at
-the mid code. The noise figure is an estimate from `.noise` with the quads
-frozen at eight LO phases, because ngspice has no periodic noise analysis.
+Four faults are planted in copies of the project and caught in the same
+run: the IF amplifier's Miller capacitor on the wrong node (if_loop phase
+margin), bank B of the network on the true varactor code (trim_span phase
+reach at both bands, 4.66 and 10.38 deg at typical in a separate run), and
+a lock that a later frame clears (logic bench). The layout fault of
+lo_core.toml (an open quad load) is caught by LVS.
+
+Items that are missed stand in `signoff/pending` with their reason, and CI
+prints that list: the noise-figure stretch row, the CPU time of CI, and the
+window-shift check of the IF records at the mid code. The noise figure is an
+estimate from `.noise` with the quads frozen at eight LO phases, because
+ngspice has no periodic noise analysis.
 
 ## 3. Use
 
@@ -94,34 +115,43 @@ The make targets below cover the work.
 | `make extract` | Extracts lo_core with Magic and merges its MOS fingers into build/layout/lo_core.reduced.spice |
 | `make layout-png` | Redraws doc/lo_core_layout.png from the GDS |
 | `make crossings` | Runs the block benches at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
-| `make check` | Everything CI does: netlists, layout, extraction, the irr and compression post-step tests (`make test`), `signoff run signoff/lo_core.toml` and `signoff run signoff/iroise_quad.toml` |
+| `make model` | Builds the model's trim search (build/model/trim_search.vvp), which the trim bench calls |
+| `make logic`, `make flow` | Compiles the controller's testbenches; runs the stock OpenROAD flow on the controller and prints its violations and slack |
+| `make model-sweep` | Fits the model at the three corners with LO-frequency runs and writes its maps, sweeps and LO-power curves to build/model/ (outside CI, about 7 CPU-minutes a corner) |
+| `make trim-check` | Simulates the macro at the slow corner, at the LO power where the model's rejection after trim is lowest (outside CI) |
+| `make datasheet-plots` | Redraws the datasheet's plots under doc/ from build/model/ (needs matplotlib) |
+| `make check` | Everything CI does: netlists, layout, extraction, the model, the tests of irr, compression, model and controller (`make test`), `signoff run signoff/lo_core.toml` and `signoff run signoff/iroise_quad.toml` |
 
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
-the machine's core count. The CI run of section 2 took 2266 s of wall time and
-248 CPU-minutes on 8 cores and exited 0. That is over the 150 CPU-minutes
-that keep CI within 120 minutes on a 2-core machine, and the item stands in
-`signoff/pending`.
+the machine's core count. The CI run of section 2 took 3086 s of wall time
+and 284 CPU-minutes on 8 cores and exited 0. That is over the 150
+CPU-minutes that keep CI within 120 minutes on a 2-core machine, and the
+item stands in `signoff/pending`.
 
 Each bench's CPU time for one run is given below. It was measured with
 `/usr/bin/time` on `signoff sim` at one corner, on the 8-core machine while
-other simulations ran. These runs add up to about 250 CPU-minutes, against
-the 248 that the whole CI measured. The runs per CI come
-from the rows.
+other simulations ran. The runs per CI come from the rows, and the planted
+faults rerun their rows. These add up to about 300 CPU-minutes, against the
+284 that the whole CI measured.
 
 | Bench | Corner of the measurement | CPU per run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
 | mismatch | slow, no mismatch | 122 s | 80 | 163 |
 | chip | typical | 388 s | 9 | 58 |
+| trim (model fit, search and macro) | typical | 576 s | 3 | about 30 |
 | compression | typical | 272 s | 3 | 14 |
-| trim_span | typical | 439 s | 1 | 7 |
+| trim_span | typical | 439 s | 1, and 2 for the bank B faults | 22 |
+| logic (model fit and testbenches) | typical | 208 s | 1, and 1 for the lock fault | 7 |
 | tbus_select | typical | 73 s | 3 | 4 |
 | startup | typical | 43 s | 3 | 2 |
-| test_bus, noise, if_loop | typical | 8, 3, 2 s | 3 each | 1 |
+| flow | none | 101 s | 1 | 2 |
+| test_bus, noise, if_loop | typical | 8, 3, 2 s | 3 each, if_loop again for its fault | 1 |
 | lo_core.toml, whole run | three corners | 70 s | 1 | 1 |
 
 The project needs these tools on the path: `signoff`, `ngspice`, `xschem`,
-`magic`, `netgen`, `klayout`, `iverilog` and `vvp`, with KLayout's Python
+`magic`, `netgen`, `klayout`, `iverilog`, `vvp`, `yosys` and `openroad`, with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout's Python
 module in `$PYTHON_EXE` (or `python3`) and the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off. Only a
 run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -137,8 +167,12 @@ The sources are laid out as follows.
 | `spice/` | lo_core, rx_front (with rx_core) and iroise_quad levels, inductor model |
 | `layout/` | `lo_core.tcl`, the Magic script of the drawn core, and the GDS post step that adds EXTBlock |
 | `benches/` | ngspice decks, one a bench, and the crossing corners |
-| `rtl/`, `tools/` | irr_pkg (image-rejection fit) and its command-line build, bench post steps, npn13G2 probe list, MOS finger merge, layout plot |
-| `tb/`, `tests/cases/` | irr_pkg testbench, irr and compression cases |
+| `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression |
+| `model/` | Real-number model (package, testbench module) and the trim search |
+| `rtl/` | irr_pkg (image-rejection fit), number_text_pkg (number checks of the text readers) and trim_ctrl (test controller) |
+| `flow/` | Stock OpenROAD flow script, its configuration and constraints, and the final timing at the slow and fast libraries |
+| `tools/` | irr command-line build, bench post steps, model fit, trim, logic and model-sweep bench commands, npn13G2 probe list, MOS finger merge, layout and datasheet plots, datasheet tables |
+| `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression and model cases |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Design review table, crossings, design failure notes, layout plot |
+| `doc/` | Datasheet with its plots, design review table, crossings, design failure notes, layout plot |
