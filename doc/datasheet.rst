@@ -94,12 +94,13 @@ fast     ff       3.3 V  1.32 V   85 C         bcs
 .. Written by tools/datasheet_tables.py from a signoff values.csv.
 
 The figures below come from ``signoff run signoff/iroise_quad.toml`` in the CI
-run of commit ab976aa on 2026-12-23, which ended SIGNOFF PASS. Each is the
-worst of its row at that corner, against the limit of the specification. A
-dash marks a corner at which the row is not judged, and a stretch row gates
-nothing. In the source column, extracted core means transistors with the LO
-core simulated from its extraction and every other cell from its schematic,
-and schematic means transistors from the schematics alone.
+runs of commits ab976aa and 0e5b558 on 2026-12-23, which both ended SIGNOFF
+PASS with the same values. Each is the worst of its row at that corner,
+against the limit of the specification. A dash marks a corner at which the row
+is not judged, and a stretch row gates nothing. In the source column,
+extracted core means transistors with the LO core simulated from its
+extraction and every other cell from its schematic, and schematic means
+transistors from the schematics alone.
 
 ======================================================  =============  ====  =======  =====  =====  =====================
 Parameter                                               Limit          Unit  Typical  Slow   Fast   Source
@@ -470,12 +471,13 @@ signoff/pending, and CI prints them. They are the following.
 - The double-sideband noise figure misses its stretch limit of 12 dB, at
   20.2 to 22.5 dB over the three corners (noise bench, schematic). It is an
   estimate from ``.noise`` with the quads frozen at eight LO phases,
-  because ngspice has no periodic noise analysis. A stretch row gates
-  nothing.
-- The CPU time of CI is over its budget. The clean-clone run of commit
-  ab976aa took 284 CPU-minutes against the 150 that keep CI within
-  120 minutes on two cores, and the 80 mismatch runs take about 160 of
-  them.
+  because ngspice has no periodic noise analysis. The frozen quads take the
+  RF stage's noise at the IF, so the estimate does not depend on the band
+  and both rows read the same. A stretch row gates nothing.
+- The CPU time of CI is over its budget. The clean-clone runs of commits
+  ab976aa and 0e5b558 took 284 and 282 CPU-minutes against the 150 that
+  keep CI within 120 minutes on two cores. The 80 mismatch runs take about
+  160 of them and the trim bench 38.
 - The check that image rejection at the mid code does not move when the IF
   window opens one period later misses its 0.2 dB bound. The move is
   0.75 to 2.99 dB in the chip, compression and mismatch benches, while the

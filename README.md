@@ -43,7 +43,8 @@ codes and bias enter from below.
 
 The table gives the figures of `signoff run signoff/iroise_quad.toml` and
 `signoff run signoff/lo_core.toml` in `.ci/run` on a clean clone of commit
-ab976aa on 2026-12-23, where both ended SIGNOFF PASS. lo_core is simulated
+ab976aa on 2026-12-23, where both ended SIGNOFF PASS. The CI of commit
+0e5b558 gave the same values. lo_core is simulated
 from its extraction, with its MOS fingers merged by `tools/reduce_mos.py`, in
 chip, compression, mismatch, trim_span, trim, startup and tbus_select, and
 in the model's block runs that place it. if_loop, test_bus and noise contain
@@ -125,21 +126,22 @@ The make targets below cover the work.
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
 the machine's core count. The CI run of section 2 took 3086 s of wall time
-and 284 CPU-minutes on 8 cores and exited 0. That is over the 150
+and 284 CPU-minutes on 8 cores and exited 0, and that of 0e5b558 2888 s and
+282 CPU-minutes. That is over the 150
 CPU-minutes that keep CI within 120 minutes on a 2-core machine, and the
 item stands in `signoff/pending`.
 
 Each bench's CPU time for one run is given below. It was measured with
 `/usr/bin/time` on `signoff sim` at one corner, on the 8-core machine while
 other simulations ran. The runs per CI come from the rows, and the planted
-faults rerun their rows. These add up to about 300 CPU-minutes, against the
+faults rerun their rows. These add up to about 310 CPU-minutes, against the
 284 that the whole CI measured.
 
 | Bench | Corner of the measurement | CPU per run | Runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
 | mismatch | slow, no mismatch | 122 s | 80 | 163 |
 | chip | typical | 388 s | 9 | 58 |
-| trim (model fit, search and macro) | typical | 576 s | 3 | about 30 |
+| trim (model fit, search and macro) | typical, slow, fast | 576, 1042, 642 s | 3 | 38 |
 | compression | typical | 272 s | 3 | 14 |
 | trim_span | typical | 439 s | 1, and 2 for the bank B faults | 22 |
 | logic (model fit and testbenches) | typical | 208 s | 1, and 1 for the lock fault | 7 |
