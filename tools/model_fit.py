@@ -17,14 +17,13 @@ import argparse
 import cmath
 import math
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import post  # noqa: E402
 import spice_run  # noqa: E402
 
-F_IF = 20e6
-IRR = os.path.join(spice_run.ROOT, "build", "bin", "irr")
+F_IF = post.F_IF
 BANDS = (("2g4", 2.4e9, 1), ("5g2", 5.2e9, -1))
 GRID = (0, 8, 15)
 QUAD_DI = 20e-6
@@ -127,24 +126,6 @@ def fit_quad_law(points):
 
 
 # ------------------------------------------------------------------------------
-# Image-rejection fits of the front run
-# ------------------------------------------------------------------------------
-def irr(record, sense, f_ref):
-    command = [IRR, f"+rec={record}", f"+fif={F_IF:g}", f"+sense={sense}", f"+fref={f_ref:g}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise FitError(f"irr failed on {record}: {result.stderr.strip() or result.stdout.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        figures[name.strip()] = float(value)
-    for name in ("amp_i", "amp_q", "amp_ref", "gain_ratio_db", "phase_error_deg"):
-        if name not in figures or not math.isfinite(figures[name]):
-            raise FitError(f"irr gave no {name} for {record}")
-    return figures
-
-
-# ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
 def fit(folder, sweep):
@@ -221,7 +202,7 @@ def fit(folder, sweep):
     # front run through the RF stage at the mid code
     run_deck("benches/mismatch.sp", folder, "front")
     for band, f_lo, sense in BANDS:
-        figures = irr(os.path.join(folder, f"rec_{band}.txt"), sense, f_lo + F_IF)
+        figures = post.irr(os.path.join(folder, f"rec_{band}.txt"), sense, f_lo + F_IF)
         params += [(f"{band}.front.gain_ratio_db", figures["gain_ratio_db"]),
                    (f"{band}.front.phase_err_deg", figures["phase_error_deg"]),
                    (f"{band}.front.cg_i_db", 20 * math.log10(figures["amp_i"] / figures["amp_ref"])),

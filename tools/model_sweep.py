@@ -10,7 +10,6 @@ the results to build/model/CORNER/ for the datasheet plots.
 """
 import os
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -31,19 +30,7 @@ def main():
     except (model_fit.FitError, spice_run.SpiceError, OSError) as error:
         trim.fail(f"model fit: {error}")
 
-    command = ["vvp", "-n", trim.SEARCH, f"+model_params={params}",
-               f"+map={os.path.join(folder, 'map.txt')}", f"+sweep={os.path.join(folder, 'sweep.txt')}",
-               f"+lo_curve={os.path.join(folder, 'lo_curve.txt')}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    with open(os.path.join(folder, "search.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        trim.fail(f"trim search failed: {result.stderr.strip() or result.stdout.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition("=")
-        if equals:
-            figures[name.strip()] = float(value)
+    figures = trim.search(params, folder, ("map", "sweep", "lo_curve"))
 
     for band, _, _ in model_fit.BANDS:
         for name in ("var_code", "bal_code", "model_irr_db", "bandwidth_lo_hz", "bandwidth_hi_hz"):

@@ -18,7 +18,7 @@ import subprocess
 import sys
 
 F_IF = 20e6
-IRR = os.path.join("build", "bin", "irr")
+IRR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "bin", "irr")
 
 
 def fail(message):
@@ -45,7 +45,8 @@ def irr(record, sense, f_ref=None):
         if "=" in line:
             name, value = line.split("=", 1)
             figures[name.strip()] = float(value)
-    for name in ("amp_i", "amp_q", "irr_db", "gain_ratio_db", "phase_error_deg"):
+    names = ["amp_i", "amp_q", "irr_db", "gain_ratio_db", "phase_error_deg"] + (["amp_ref"] if f_ref else [])
+    for name in names:
         if name not in figures or not math.isfinite(figures[name]):
             fail(f"irr gave no {name} for {record}")
     return figures

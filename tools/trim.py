@@ -21,6 +21,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit  # noqa: E402
+import post  # noqa: E402
 import spice_run  # noqa: E402
 
 SEARCH = os.path.join(spice_run.ROOT, "build", "model", "trim_search.vvp")
@@ -36,11 +37,12 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def search(params, folder):
-    """Figures of the model's trim search, by name."""
+def search(params, folder, outputs=("map",)):
+    """Figures of the model's trim search, by name; outputs are its files."""
     if not os.path.isfile(SEARCH):
         fail(f"{SEARCH} is missing, run 'make model'")
-    command = ["vvp", "-n", SEARCH, f"+model_params={params}", f"+map={os.path.join(folder, 'map.txt')}"]
+    command = ["vvp", "-n", SEARCH, f"+model_params={params}"]
+    command += [f"+{name}={os.path.join(folder, name + '.txt')}" for name in outputs]
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(folder, "search.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -97,10 +99,7 @@ def main():
 
     errors = []
     for band, f_lo, _ in model_fit.BANDS:
-        try:
-            figures = model_fit.irr(os.path.join(folder, f"rec_{band}.txt"), 1, f_lo + model_fit.F_IF)
-        except model_fit.FitError as error:
-            fail(str(error))
+        figures = post.irr(os.path.join(folder, f"rec_{band}.txt"), 1, f_lo + post.F_IF)
         gain = 20 * math.log10(min(figures["amp_i"], figures["amp_q"]) / figures["amp_ref"])
         for name in ("model_irr_db", "model_irr_lo_m3_db", "model_irr_lo_p3_db", "model_irr_mid_db",
                      "model_cg_db", "model_phase_err_deg", "model_gain_ratio_db"):
