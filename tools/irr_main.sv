@@ -7,7 +7,7 @@ module irr_main;
 
   localparam int    STDERR     = 32'h8000_0002;
   localparam int    MAX_FIELDS = 9;
-  localparam string USAGE      = "usage: irr +rec=FILE +fif=HZ +sense=+1|-1 [+fref=HZ]";
+  localparam string USAGE      = "usage: irr +rec=FILE +fif=HZ +sense=+1|-1 [+fref=HZ] | irr +gain_ratio_db=DB +phase_error_deg=DEG";
 
   // value kinds from parse_value
   localparam int VALUE_OK         = 0;
@@ -271,11 +271,51 @@ module irr_main;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Rejection of a known imbalance
+  // ---------------------------------------------------------------------------
+  // For imbalances measured without a record, such as an AC run of the IF
+  // amplifiers.
+  task automatic number_argument(input  string name,
+                                 output real   value,
+                                 output string error);
+    string text;
+    int    kind;
+    value = 0.0;
+    error = "";
+    if (!$value$plusargs({name, "=%s"}, text) || text == "") begin
+      error = {"missing +", name, "=, ", USAGE};
+      return;
+    end
+    parse_value(text, value, kind);
+    if (kind != VALUE_OK)
+      error = $sformatf("bad +%s=%s, expected a finite number", name, text);
+  endtask
+
+  task automatic imbalance(output string error);
+    real gain_db, phase_deg;
+    error = "";
+    if ($test$plusargs("rec=")) begin
+      error = {"+rec cannot go with +gain_ratio_db or +phase_error_deg, ", USAGE};
+      return;
+    end
+    number_argument("gain_ratio_db", gain_db, error);
+    if (error != "") return;
+    number_argument("phase_error_deg", phase_deg, error);
+    if (error != "") return;
+    $display("gain_ratio_db = %.9g", gain_db);
+    $display("phase_error_deg = %.9g", phase_deg);
+    $display("irr_db = %.9g", image_rejection_db(10.0 ** (gain_db / 20.0), phase_deg));
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Exit status
   // ---------------------------------------------------------------------------
   initial begin : main
     string error;
-    run(error);
+    if ($test$plusargs("gain_ratio_db=") || $test$plusargs("phase_error_deg="))
+      imbalance(error);
+    else
+      run(error);
     if (error == "") begin
       $finish(0);
     end else begin

@@ -197,6 +197,27 @@ def mismatch():
         show(f"yield_{band}", 1.0 if figures["irr_db"] >= 22.0 else 0.0)
 
 
+def if_match():
+    # the deck writes each band's Q-over-I gain and phase at the IF
+    folder = run_dir()
+    for band in ("2g4", "5g2"):
+        path = os.path.join(folder, f"if_match_{band}.txt")
+        if not os.path.isfile(path):
+            fail(f"no record {path}")
+        words = open(path).read().split()
+        try:
+            gain_db, phase_deg = (float(word) for word in words)
+        except ValueError:
+            fail(f"{path} does not hold a gain and a phase")
+        command = [IRR, f"+gain_ratio_db={gain_db:.9g}", f"+phase_error_deg={phase_deg:.9g}"]
+        result = subprocess.run(command, capture_output=True, text=True)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        if result.returncode != 0 or "irr_db" not in figures:
+            fail(f"irr failed on {path}: {result.stderr.strip() or result.stdout.strip()}")
+        show(f"irr_if_{band}_db", float(figures["irr_db"]))
+        show("irr_if_db", float(figures["irr_db"]))
+
+
 def trim_span():
     # records before the IF amplifiers keep the band's own quadrature sense
     folder = run_dir()
@@ -216,7 +237,8 @@ def trim_span():
         show(f"gain_{band}_db", min(abs(gain[0]), abs(gain[1])) if gain[0] * gain[1] < 0 else 0.0)
 
 
-BENCHES = {"chip": chip, "compression": compression, "startup": startup, "tbus_select": tbus_select, "mismatch": mismatch, "trim_span": trim_span}
+BENCHES = {"chip": chip, "compression": compression, "startup": startup, "tbus_select": tbus_select, "mismatch": mismatch, "trim_span": trim_span,
+            "if_match": if_match}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

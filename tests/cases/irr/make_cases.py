@@ -130,6 +130,14 @@ def measured(name, record, args, gain_ratio, phase_error_deg, amp_i=0.25,
     }
 
 
+def imbalance(name, gain_ratio, phase_error_deg):
+    """A known imbalance given on the command line, with no record."""
+    row = measured(name, "", "+gain_ratio_db=%.9g +phase_error_deg=%.9g"
+                   % (20 * math.log10(gain_ratio), phase_error_deg), gain_ratio, phase_error_deg)
+    row.update(amp_i="", amp_q="", amp_tol_rel="")
+    return row
+
+
 def failing(name, record, args, error_text):
     row = dict.fromkeys(TABLE_FIELDS, "")
     row.update(name=name, record=record, args=args, result="error", error_text=error_text)
@@ -262,6 +270,17 @@ def build_cases():
     table.append(failing("column_without_fref", "reference_2g42.txt", usual, "no +fref"))
     table.append(failing("fref_aliased", "reference_2g42.txt", usual + " +fref=15e9",
                          "below half the sample rate"))
+
+    # imbalance given directly, both signs of each error
+    table.append(imbalance("imbalance_gain_1p2_phase_p3", 1.2, 3.0))
+    table.append(imbalance("imbalance_gain_0p8_phase_m5", 0.8, -5.0))
+    table.append(imbalance("imbalance_gain_1p01_phase_p0p5", 1.01, 0.5))
+    table.append(failing("imbalance_missing_phase", "", "+gain_ratio_db=0.5", "missing +phase_error_deg"))
+    table.append(failing("imbalance_missing_gain", "", "+phase_error_deg=2", "missing +gain_ratio_db"))
+    table.append(failing("imbalance_garbled", "", "+gain_ratio_db=0.5 +phase_error_deg=2x",
+                         "bad +phase_error_deg"))
+    table.append(failing("imbalance_with_record", "gain_1p2_phase_p3.txt",
+                         "+gain_ratio_db=0.5 +phase_error_deg=2", "+rec cannot go"))
     return records, table
 
 
