@@ -2,16 +2,17 @@ Iroise-Quad IF amplifier loop bench: differential and common-mode loop gain
 * ------------------------------------------------------------------------------
 * if_loop.sp  IF amplifier loop gain, phase margin and gain
 * ------------------------------------------------------------------------------
-* The loops are opened at fbp/fbn. A 1 kH inductor from each output to its fb
-* pin keeps the DC loop closed, and a 1 F capacitor injects the test signal, so
-* above a few mHz T = -v(out)/v(fb). The same pins carry the common-mode sense,
-* so the common-mode loop opens with the differential one.
+* Each loop is broken between an output and its fb pin by Tian's probe, a
+* zero-volt source and a current source at the output, so every node keeps
+* its loading. One AC run injects voltage and one current, and the two give
+* the loop gain (Middlebrook's combination). The same pins carry the
+* common-mode sense, so the probe pair in phase opens the common-mode loop
+* and in antiphase the differential one.
 .param swap   = 0
 .param inj_ph = 180
-.param closed = 0
-.param r_fb   = {closed ? 1m : 1e12}
-.param r_inj  = {closed ? 1e12 : 1m}
-.param i_sig  = {closed ? 10u : 0}
+.param v_inj  = 0
+.param i_inj  = 0
+.param i_sig  = 0
 
 vdd   vdd   0       {vdd}
 vsup  vdd   vdd_amp 0
@@ -43,16 +44,10 @@ rload outp  outn    2k
 clp   outp  0       1p
 cln   outn  0       1p
 
-lbrp  outp  fbp     1k
-lbrn  outn  fbn     1k
-rbrp  outp  fbp     {r_fb}
-rbrn  outn  fbn     {r_fb}
-cinp  fbp   injp    1
-cinn  fbn   injn    1
-rinp  injp  srcp    {r_inj}
-rinn  injn  srcn    {r_inj}
-vinp  srcp  0       dc 0 ac 1
-vinn  srcn  0       dc 0 ac 1 {inj_ph}
+vprbp fbp   outp    dc 0 ac {v_inj}
+vprbn fbn   outn    dc 0 ac {v_inj} {inj_ph}
+iinjp 0     outp    dc 0 ac {i_inj}
+iinjn 0     outn    dc 0 ac {i_inj} {inj_ph}
 
 .control
 * ------------------------------------------------------------------------------
@@ -86,15 +81,31 @@ foreach sw 0 1
       set mode = cm
       alterparam inj_ph = 0
     end
+
+    * voltage injection, then current injection
+    alterparam v_inj = 1
+    alterparam i_inj = 0
     reset
     ac dec 40 1k 10g
+    set vplot = $curplot
+    alterparam v_inj = 0
+    alterparam i_inj = 1
+    reset
+    ac dec 40 1k 10g
+    set iplot = $curplot
+    let sign = 1
     if $cm = 0
-      let loop = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
-    else
-      let loop = -(v(outp) + v(outn))/(v(fbp) + v(fbn))
+      let sign = -1
     end
+    let v_out = {$vplot}.v(outp) + sign*{$vplot}.v(outn)
+    let v_fb  = {$vplot}.v(fbp) + sign*{$vplot}.v(fbn)
+    let i_fb  = -({$iplot}.i(vprbp) + sign*{$iplot}.i(vprbn))
+    let i_out = i_fb - 2
+    let t_v = -v_out/v_fb
+    let t_i = -i_out/i_fb
+    let loop = (t_v*t_i - 1)/(t_v + t_i + 2)
+    let freq = real({$iplot}.frequency)
     let gain = real(db(loop))
-    let freq = real(frequency)
     let phase = real(cph(loop))*180/pi
     let npt = length(gain)
     let k = 0
@@ -136,7 +147,9 @@ end
 * ------------------------------------------------------------------------------
 * Closed-loop gain, pins to outputs
 * ------------------------------------------------------------------------------
-alterparam closed = 1
+alterparam v_inj = 0
+alterparam i_inj = 0
+alterparam i_sig = 10u
 foreach sw 0 1
   set state = straight
   if $sw = 1
