@@ -9,12 +9,12 @@ networks, and the fb pin saw a zero source impedance in place of the
 output's. The common-mode loop read 19.2 to 19.6 dB of DC gain and the
 phase margins 62.1 to 71.6 degrees.
 
-Fix: Tian's probe, a zero-volt source between output and fb pin and a
-current source at the output, both in antiphase for the differential loop
-and in phase for the common-mode loop. Voltage and current injection are
-combined as Middlebrook's loop gain, which a two-pole check deck reproduced
-to every printed digit. With every node loaded, the common-mode loop reads
-16.0 to 16.2 dB of DC gain.
+Fix: Tian's probe, a zero-volt source between output and fb pin and a current
+source at the output, both in antiphase for the differential loop and in
+phase for the common-mode loop. Voltage and current injection are combined as
+Middlebrook's loop gain, which a check deck of known loaded loop gain
+reproduced to every printed digit. With every node loaded, the common-mode
+loop reads 16.0 to 16.2 dB of DC gain.
 
 The phase margins (schematic netlist of if_amp) are in the table below.
 
