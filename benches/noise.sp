@@ -20,6 +20,11 @@ Iroise-Quad noise bench: double-sideband noise figure estimate, both bands
 * switching mixes down, the RF stage's noise between the band and the LO
 * harmonics (every harmonic's sidebands take the noise at the band), and the
 * IF chain between DC and 20 MHz beyond the frozen ratio of the two.
+*
+* In .noise at 290 K a 1.1 kohm rppd gives 4kTR to three digits, and the
+* fully-on sg13_hv_nmos and sg13_hv_pmos swap switches of the IF amplifiers
+* give the positive thermal noise of their on-resistance at zero drain
+* current.
 .param lo_dbm = 0
 .param f_lo   = 2.4e9
 .param band   = 0
