@@ -15,4 +15,5 @@ resistor, so a stiff hold on all four bases also fixes vb_lo.
 
 Fix: ideal DC currents hold the bases. The bench measures each base's own
 and shared resistance once a band, sets the currents from them, and corrects
-twice, after which every base is within 4 uV of its target.
+twice, after which every base is within 7 uV of its target at the three
+corners.
