@@ -18,3 +18,15 @@ share is both sidebands at the first-harmonic gain. The harmonics that the
 old share counted are worth 0.37 to 0.67 dB at typical. Three known-answer
 mixers (tests/cases/noise) read within 0.015 dB, one of them with a third
 harmonic in its switching law.
+
+The estimate now reads as in the table below (noise bench, ``signoff sim
+signoff/iroise_quad.toml noise --corner C``, lo_core extracted, bias,
+micromixer and if_amp from their schematics), worst of the I and Q outputs.
+
+========  ===========  ===========  ========================
+Corner    2.4 GHz      5.2 GHz      LO at the quad bases
+========  ===========  ===========  ========================
+typical   18.24 dB     18.40 dB     100.8 / 103.2 mV
+slow      17.67 dB     17.94 dB     88.9 / 91.6 mV
+fast      19.12 dB     19.11 dB     112.5 / 114.3 mV
+========  ===========  ===========  ========================
