@@ -24,7 +24,7 @@ signoff/iroise_quad.toml noise --corner C``, lo_core extracted, bias,
 micromixer and if_amp from their schematics), worst of the I and Q outputs.
 
 ========  ===========  ===========  ========================
-Corner    2.4 GHz      5.2 GHz      LO at the quad bases
+Corner    2.4 GHz      5.2 GHz      I-quad LO, 2.4 / 5.2 GHz
 ========  ===========  ===========  ========================
 typical   18.24 dB     18.40 dB     100.8 / 103.2 mV
 slow      17.67 dB     17.94 dB     88.9 / 91.6 mV
