@@ -168,8 +168,9 @@ it is given for comparison and does not bind at a crossing.
 The varactor trim's short side at 5.2 GHz falls to 11.4 and 11.8 deg at the
 quads at fast_wcs_passives and slow_cold_high, the two crossings that put
 wcs passives with vdd at 3.3 V on the varactor switches. The trim-span rows are set at the typical corner,
-where the same side reaches 13.9 deg at the quads and 17.41 deg at the IF
-outputs (trim_span bench), so no row is missed. The long side reaches 25.3 deg
+where the same side reaches 13.9 deg at the quad LO inputs (lo_path bench)
+and 17.41 deg at the quad outputs (trim_span bench, IF record of the quads
+into the IF amplifiers' input loads), so no row is missed. The long side reaches 25.3 deg
 or more at both.
 
 The startup and chip benches first failed their operating points at
