@@ -189,12 +189,70 @@ def tbus_select():
             show("rail_upset_mv", upset * 1e3)
 
 
+def code_pins(path):
+    """Varactor and balun codes read back from the code pins of a record."""
+    if not os.path.isfile(path):
+        fail(f"no code-pin file {path}")
+    levels = {}
+    for line in open(path):
+        fields = line.split()
+        if len(fields) != 2 or fields[0] in levels:
+            fail(f"{path}: unparsed or repeated line '{line.strip()}'")
+        try:
+            levels[fields[0]] = float(fields[1])
+        except ValueError:
+            fail(f"{path}: unparsed level '{fields[1]}'")
+    names = ["vdd"] + [f"va{bit}" for bit in range(4)] + [f"g{bit}" for bit in range(4)]
+    if sorted(levels) != sorted(names) or not levels["vdd"] > 0:
+        fail(f"{path} holds {sorted(levels)}, expected {names}")
+    var = sum(1 << bit for bit in range(4) if levels[f"va{bit}"] > levels["vdd"] / 2)
+    bal = sum(1 << bit for bit in range(4) if levels[f"g{bit}"] > levels["vdd"] / 2)
+    return var, bal
+
+
 def mismatch():
+    # records before the IF amplifiers keep the band's own quadrature sense
+    import trim_pick
     folder = run_dir()
     for band, sense, f_lo in (("2g4", 1, 2.4e9), ("5g2", -1, 5.2e9)):
-        figures = irr(os.path.join(folder, f"rec_{band}.txt"), sense, f_lo + F_IF)
-        show(f"irr_{band}_db", figures["irr_db"])
-        show(f"yield_{band}", 1.0 if figures["irr_db"] >= 22.0 else 0.0)
+        def path(name):
+            return os.path.join(folder, name)
+        mid = irr(path(f"rec_{band}.txt"), sense, f_lo + F_IF)
+        show(f"irr_{band}_db", mid["irr_db"])
+        show(f"yield_{band}", 1.0 if mid["irr_db"] >= 22.0 else 0.0)
+        show(f"phase_error_{band}_deg", mid["phase_error_deg"])
+        show(f"gain_ratio_{band}_db", mid["gain_ratio_db"])
+
+        # production trim: each record at the codes that the pick before it chose
+        if code_pins(path(f"pins_{band}_0.txt")) != (8, 8):
+            fail(f"{band}: the mid-code record was not taken at codes 8/8")
+        try:
+            picks = [trim_pick.read_pick(path(f"pick_{band}_0.txt")), trim_pick.read_pick(path(f"pick_{band}_1.txt"))]
+        except trim_pick.PickError as error:
+            fail(str(error))
+        if picks[1]["refine"] not in ("0", "1"):
+            fail(f"{band}: refine is '{picks[1]['refine']}'")
+        count = 3 if picks[1]["refine"] == "1" else 2
+        if count == 2 and os.path.exists(path(f"rec_{band}_2.txt")):
+            fail(f"{band}: a third record stands where no refinement was asked for")
+        trimmed = []
+        for record in range(1, count):
+            codes = (int(picks[record - 1]["var_code"]), int(picks[record - 1]["bal_code"]))
+            at = (int(picks[record]["at_var"]), int(picks[record]["at_bal"])) if record < 2 else codes
+            pins = code_pins(path(f"pins_{band}_{record}.txt"))
+            if pins != codes or at != codes:
+                fail(f"{band} record {record}: picked {codes}, pins read {pins}, next pick made at {at}")
+            figures = irr(path(f"rec_{band}_{record}.txt"), sense, f_lo + F_IF)
+            trimmed.append((figures["irr_db"], codes, figures))
+            print(f"* {band} record {record + 1} at codes {codes[0]}/{codes[1]}: {figures['irr_db']:.3f} dB")
+        best, codes, figures = max(trimmed, key=lambda entry: entry[0])
+        show(f"irr_trim_{band}_db", best)
+        show(f"var_code_{band}", codes[0])
+        show(f"bal_code_{band}", codes[1])
+        show(f"trim_records_{band}", count)
+        show(f"phase_error_trim_{band}_deg", figures["phase_error_deg"])
+        show(f"gain_ratio_trim_{band}_db", figures["gain_ratio_db"])
+        show("irr_after_trim_db", best)
 
 
 def trim_span():
