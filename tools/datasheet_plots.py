@@ -3,14 +3,20 @@
 # datasheet_plots.py  Datasheet plots from the model sweeps
 # ------------------------------------------------------------------------------
 """Usage: datasheet_plots.py --model build/model --out doc
+       datasheet_plots.py --trim-run build/signoff/iroise_quad.sim.mismatch --out doc
 
 Reads the results that `make model-sweep` leaves in MODEL/CORNER/ and draws
 the trim map, LO-frequency and LO-power plots of the datasheet into OUT.
+With --trim-run it reads instead the run folders of a mismatch bench run
+(`make trim-plot`) and draws each sample's image rejection before and after
+its production trim.
 """
 import argparse
+import glob
 import io
 import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -35,6 +41,11 @@ MAP_STEP_DB = 5.0
 MAP_BANDS = round((MAP_RANGE_DB[1] - MAP_RANGE_DB[0]) / MAP_STEP_DB)
 LO_DBM_STEPS = [0.5 * step for step in range(-12, 13)]
 MARKED_LO_DBM = (-3.0, 3.0)
+
+TRIM_TEMPS = (-20.0, 85.0)
+TRIM_SAMPLES = 40
+TRIM_COLOURS = {-20.0: "tab:blue", 85.0: "tab:red"}
+YIELD_LIMIT_DB = 22.0
 
 # The final sweep. A coarser one left from an earlier run must not be drawn.
 SWEEP_POINTS = {"2g4": 13, "5g2": 17}
@@ -169,6 +180,42 @@ def read_corner(folder):
     }
 
 
+def read_trim_run(folder):
+    """{(band, temp): [(sample, before_db, after_db)]} from a mismatch run's folders."""
+    runs = sorted(glob.glob(os.path.join(folder, "spec", "mismatch", "*", "")))
+    if not runs:
+        raise InputError(f"{folder} holds no mismatch run folders")
+    samples = {(band, temp): [] for band in BANDS for temp in TRIM_TEMPS}
+    for run in runs:
+        sample = re.search(r"sample_(\d+)$", os.path.basename(os.path.dirname(run)))
+        deck = os.path.join(run, "run.sp")
+        temp = re.search(r"(?m)^\.temp\s+(\S+)", open(deck).read()) if os.path.isfile(deck) else None
+        if not sample or not temp:
+            raise InputError(f"{run}: no sample number or no .temp in run.sp")
+        temp = number(temp.group(1), deck, 0)
+        if temp not in TRIM_TEMPS:
+            raise InputError(f"{run}: temperature {temp:g} C is not one of {TRIM_TEMPS}")
+        log = os.path.join(run, "post.log")
+        if not os.path.isfile(log):
+            raise InputError(f"{log} is missing")
+        figures = {}
+        for line_number, line in enumerate(open(log), 1):
+            name, equals, value = line.partition(" = ")
+            if equals and not name.startswith("*"):
+                figures.setdefault(name.strip(), number(value.strip(), log, line_number))
+        for band in BANDS:
+            for name in (f"irr_{band}_db", f"irr_trim_{band}_db"):
+                if name not in figures:
+                    raise InputError(f"{log}: no {name}")
+            samples[(band, temp)].append((int(sample.group(1)), figures[f"irr_{band}_db"],
+                                          figures[f"irr_trim_{band}_db"]))
+    for key, entries in samples.items():
+        if len(entries) != TRIM_SAMPLES:
+            raise InputError(f"{folder}: {len(entries)} samples at {key[0]}, {key[1]:g} C, expected {TRIM_SAMPLES}")
+        entries.sort()
+    return samples
+
+
 # ------------------------------------------------------------------------------
 # Rejection bandwidth
 # ------------------------------------------------------------------------------
@@ -298,16 +345,63 @@ def plot_map(corner, result, path):
     return save(figure, path)
 
 
+def plot_trim(samples, path):
+    figure, axes = new_figure(2)
+    for panel, band in zip(axes, BANDS):
+        for temp in TRIM_TEMPS:
+            entries = samples[(band, temp)]
+            shift = -0.15 if temp < 0 else 0.15
+            index = [sample + shift for sample, _, _ in entries]
+            panel.plot(index, [before for _, before, _ in entries], linestyle="", marker="o", markersize=3.5,
+                       markerfacecolor="none", markeredgecolor=TRIM_COLOURS[temp], markeredgewidth=0.8)
+            panel.plot(index, [after for _, _, after in entries], linestyle="", marker="o", markersize=3.5,
+                       color=TRIM_COLOURS[temp])
+        panel.axhline(LIMIT_DB, color="grey", linestyle=":", linewidth=1)
+        panel.axhline(YIELD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+        worst = min(after for temp in TRIM_TEMPS for _, _, after in samples[(band, temp)])
+        panel.set_title(f"{BAND_TITLES[band]}, worst after trim {worst:.1f} dB")
+        panel.set_xlabel("Mismatch sample")
+        panel.set_ylabel("Image rejection (dB)")
+        panel.set_xlim(0, TRIM_SAMPLES + 1)
+        panel.set_ylim(bottom=15)
+        panel.grid(True, linewidth=0.3)
+    handles = [Line2D([], [], linestyle="", marker="o", markersize=4, markerfacecolor="none",
+                      markeredgecolor="black", label="before trim (mid code)"),
+               Line2D([], [], linestyle="", marker="o", markersize=4, color="black", label="after trim")]
+    handles += [Line2D([], [], color=TRIM_COLOURS[temp], linewidth=2, label=f"{temp:g} C") for temp in TRIM_TEMPS]
+    handles += [Line2D([], [], color="grey", linestyle=":", linewidth=1, label="30 dB after trim"),
+                Line2D([], [], color="grey", linestyle="--", linewidth=0.8, label="22 dB before trim")]
+    axes[1].legend(handles=handles, loc="lower right")
+    figure.suptitle("Mismatch bench, slow corner, 2.7 V, lo_core extracted", fontsize=9)
+    return save(figure, path)
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the model sweeps")
-    parser.add_argument("--model", required=True, help="folder holding typical/, slow/ and fast/")
+    parser.add_argument("--model", help="folder holding typical/, slow/ and fast/")
+    parser.add_argument("--trim-run", help="output folder of a mismatch bench run")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
     args = parser.parse_args()
     if not os.path.isdir(args.out):
         fail(f"{args.out} is not a folder")
+    if (args.model is None) == (args.trim_run is None):
+        fail("give either --model or --trim-run")
+
+    if args.trim_run:
+        try:
+            samples = read_trim_run(args.trim_run)
+            path = os.path.join(args.out, "production_trim_slow.png")
+            size = plot_trim(samples, path)
+        except InputError as error:
+            fail(str(error))
+        print(f"{'band':<5} {'temp':>5} {'worst_before':>12} {'worst_after':>11}")
+        for (band, temp), entries in samples.items():
+            print(f"{band:<5} {temp:>5g} {min(e[1] for e in entries):>12.2f} {min(e[2] for e in entries):>11.2f}")
+        print(f"{path}: {size} bytes")
+        return
 
     try:
         results = {corner: read_corner(os.path.join(args.model, corner)) for corner in CORNERS}
