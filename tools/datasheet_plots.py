@@ -371,7 +371,7 @@ def plot_trim(samples, path):
     handles += [Line2D([], [], color=TRIM_COLOURS[temp], linewidth=2, label=f"{temp:g} C") for temp in TRIM_TEMPS]
     handles += [Line2D([], [], color="grey", linestyle=":", linewidth=1, label="30 dB after trim"),
                 Line2D([], [], color="grey", linestyle="--", linewidth=0.8, label="22 dB before trim")]
-    axes[1].legend(handles=handles, loc="lower right")
+    figure.legend(handles=handles, loc="outside lower center", ncol=len(handles))
     figure.suptitle("Mismatch bench, slow corner, 2.7 V, lo_core extracted", fontsize=9)
     return save(figure, path)
 
