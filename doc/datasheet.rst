@@ -58,8 +58,8 @@ Pin                            Direction  Level                                F
 =============================  =========  ===================================  ==========================================
 vdd, vss                       supply     2.7 to 3.3 V, 0 V                    Analog supply and ground
 vdd_dig                        supply     1.2 V ±10%                           Test controller and level-shifter inputs
-lo_in                          input      0 dBm ±3 dB into 50 ohm              LO at 2.4 or 5.2 GHz
-rf_in                          input      50 ohm, -20 dBm largest              RF, tested 20 MHz above the LO
+lo_in                          input      0 dBm ±3 dB from a 50 ohm source     LO at 2.4 or 5.2 GHz, input impedance in section 3.1
+rf_in                          input      50 ohm, -20 dBm largest              RF, tested 20 MHz above the LO, input impedance in section 3.1
 ibias                          input      100 µA at 27 C, PTAT                 Bias current, sunk into a diode at about 0.9 V
 if_ip, if_in, if_qp, if_qn     output     common mode 1.35 V                   I and Q outputs, each pair loaded by 2 kohm across it and 1 pF from each pin to ground
 tbus                           analog     0 V to vdd                           Test bus, open at select code 0, after reset and with vdd_dig off
@@ -75,7 +75,9 @@ Unless a row states otherwise, the LO is at 0 dBm at the band centre (2.4 or
 50 ohm, ibias is 100 µA at 27 C and proportional to absolute temperature,
 each IF output pair carries its load of section 2, and both codes are at the
 mid code 8. Rows after trim use the codes that the model's trim search
-picks at that corner (section 4.2). Image rejection is computed from the
+picks at that corner (section 4.2), and the production-trim row uses the
+codes that the tester's procedure picks for each mismatch sample (section
+4.5). Image rejection is computed from the
 measured IF gain and phase imbalance.
 
 Every row is judged at the corners of the following table, each of which
@@ -142,6 +144,72 @@ Image rejection after trim, typical, 5.2 GHz (stretch)  at least 40    dB    48.
 
 .. end generated: electrical
 
+3.1 Port impedance
+------------------
+
+The LO and RF input impedances below come from the ports bench, a
+small-signal run of the whole macro with the LO core extracted and the LO
+and RF sources off (``signoff sim signoff/iroise_quad.toml ports`` at each
+corner, 2026-12-23). Each cell gives the impedance in ohm and the return
+loss against 50 ohm in brackets, at varactor codes 0, 8 and 15. No pad or
+ESD capacitance is included at either pin.
+
+=======  =======  ===================  ===================  ===================  ===================
+Corner   Band     LO, code 0           LO, code 8           LO, code 15          RF, every code
+=======  =======  ===================  ===================  ===================  ===================
+typical  2.4 GHz  36.0-j14.2 (12.8)    44.6-j23.3 (12.2)    54.2-j34.6 (10.0)    53.0-j0.8 (30.5)
+typical  5.2 GHz  36.4-j9.8 (14.3)     29.8-j7.7 (11.4)     21.6-j9.3 (7.6)      52.9-j1.7 (29.8)
+slow     2.4 GHz  37.2-j16.3 (12.6)    44.3-j26.5 (11.1)    50.4-j39.0 (8.8)     56.3-j0.9 (24.4)
+slow     5.2 GHz  35.2-j9.1 (13.9)     29.5-j7.6 (11.3)     22.3-j9.2 (7.9)      56.2-j1.9 (24.3)
+fast     2.4 GHz  34.9-j12.3 (12.9)    44.6-j20.3 (13.3)    57.2-j29.4 (11.3)    49.8-j0.7 (42.9)
+fast     5.2 GHz  38.3-j10.6 (15.0)    30.2-j7.8 (11.6)     20.8-j9.5 (7.3)      49.7-j1.4 (36.6)
+=======  =======  ===================  ===================  ===================  ===================
+
+The LO input is not a 50 ohm port. Its impedance follows the band and the
+varactor code, because the network's arms are terminated in 65 and
+128 ohm, and the return loss falls to 7.3 dB at code 15 in the 5.2 GHz
+band. The LO rows of this datasheet hold for a source of 50 ohm at its
+available power, so they include that mismatch loss, but the LO buffer
+that drives the macro sees a load that moves with each die's trim code.
+The RF input meets the project row of at least 10 dB return loss in both
+bands at every corner.
+
+3.2 Noise figure
+----------------
+
+ngspice has no periodic noise analysis, so the double-sideband noise figure
+is an estimate. The noise bench first runs an LO-only transient of the
+front at the corner and band, with the LO core extracted, and takes the
+voltages of the four quad bases at 16 instants of one LO period. Two
+transients with the RF tone at the LO frequency, in cosine and sine phase,
+give the first-harmonic conversion gain from the source to each IF output.
+At each instant the bases are then held at their transient voltages and
+``.noise`` reads the IF outputs at 20 MHz and the RF stage's output noise
+current at the band. The RF stage's share at the IF is replaced by its
+share at the band, and the output noise averaged over the instants is
+divided by both sidebands of a 290 K, 50 ohm source at the first-harmonic
+gain. Known-answer cases of an ideal multiplying mixer, put through the
+same computation, read within 0.02 dB of their analytic noise figures
+(``make test``).
+
+The estimate leaves out the noise of the LO path and quads at the LO
+harmonics that the switching mixes down, the RF stage's noise between the
+band and the LO harmonics, and the IF chain's shape between DC and 20 MHz
+beyond the ratio of its frozen transfers. The figures below are the noise
+bench's (``signoff sim signoff/iroise_quad.toml noise`` at each corner,
+2026-12-23, LO core extracted), each the worse of the I and Q outputs.
+
+=======  ===========  ===========  ===============================
+Corner   2.4 GHz      5.2 GHz      LO at the I quad bases, 2.4 /
+                                   5.2 GHz (mV, peak differential)
+=======  ===========  ===========  ===============================
+typical  18.24 dB     18.40 dB     100.8 / 103.2
+slow     17.67 dB     17.94 dB     88.9 / 91.6
+fast     19.12 dB     19.11 dB     112.5 / 114.3
+=======  ===========  ===========  ===============================
+
+The estimate misses the 12 dB stretch limit in both bands.
+
 4. Trim
 =======
 
@@ -165,9 +233,34 @@ Balun code     4     The balun DAC steers the two PTAT tail currents in opposite
                      through the quads' moderate switching, the I/Q gain ratio at IF.
 =============  ====  ===================================================================
 
-The reach of both codes each way from the mid code, measured at the IF
+The reach of both codes each way from the mid code, measured at the quad
 outputs, is given in section 3 (trim_span bench, typical, LO core
 extracted).
+
+Every code of each DAC was run once at typical with the other at the mid
+code, as an LO-only run of the front with the LO at the quad inputs (code
+sweep, ``make code-sweep``, LO core extracted, 2026-12-23). The table
+gives whether each DAC is monotonic and its largest step between adjacent
+codes. The whole sweep is in "Iroise-Quad code sweep".
+
+===================  =======  ==============  =====================================
+DAC                  Band     Largest step    Monotonic
+===================  =======  ==============  =====================================
+Varactor code        2.4 GHz  2.75 deg        yes
+Varactor code        5.2 GHz  6.64 deg        no, code 3 to 4 steps back by 0.50 deg
+Balun-current code   2.4 GHz  0.417 dB        yes
+Balun-current code   5.2 GHz  0.396 dB        yes
+===================  =======  ==============  =====================================
+
+The varactor banks are binary in capacitance, but at 5.2 GHz the network's
+phase is far from linear in that capacitance, so bits 0 and 1 together
+outweigh bit 2, and the steps grow from about 1.4 deg near the mid code to
+6.6 deg between codes 14 and 15. Half the largest step near the codes that
+a production trim uses bounds the phase left after trim. A single code
+near the top of the 5.2 GHz range can leave up to 3.3 deg, about 31 dB on
+its own, which the balun code's small phase term can reduce. The
+production trim of section 4.5 picks from a table of every code, so it
+needs neither monotonic nor even steps.
 
 4.2 Trim search
 ---------------
@@ -271,16 +364,54 @@ steps.
 2. Write address 2 with the band bit of the band to trim and the test-bus
    select at 0.
 3. Apply the LO at the band centre and an RF tone 20 MHz above it, digitise
-   the I and Q outputs and compute image rejection from their gain and
-   phase imbalance.
-4. Write new codes to address 0 (2.4 GHz) or 1 (5.2 GHz) and repeat step 3
-   until the pair with the highest rejection is found. The pair that the
-   trim search picks for the nearest corner is a good start.
-5. After both bands, write address 2 with the lock bit set.
+   the I and Q outputs and measure their gain and phase imbalance.
+4. Predict the imbalance of all 256 code pairs of the band by adding each
+   code's step from the mid code, taken from the code-step table of the
+   slow corner, and write the pair with the highest predicted rejection to
+   address 0 (2.4 GHz) or 1 (5.2 GHz).
+5. Measure again. If a second prediction from this measurement picks
+   another pair, write it and measure once more, then keep the better of
+   the two trimmed pairs. A band takes at most three measurements.
+6. After both bands, write address 2 with the lock bit set.
 
 The registers hold their codes only until the next reset or loss of
-vdd_dig, so the codes found in test must be kept outside the macro and
-written again after every reset.
+vdd_dig, and the macro has no memory of its own for them. The codes found
+in test are lost at every reset, so the customer must store each die's
+codes and write them again after every reset.
+
+The code-step table (benches/trim_steps.slow.txt, generated by ``make
+trim-steps``) holds the phase error and gain ratio of every code of each
+DAC with the other at the mid code, both bands, at the slow corner at -20
+and 85 C, measured without mismatch as the same IF record that the tester
+takes. The tester's procedure runs in the mismatch bench on each of its 40
+mismatch samples at the slow corner and both temperature ends, so every
+sample is trimmed with its own mismatch (``signoff sim
+signoff/iroise_quad.toml mismatch --corner slow``, LO core extracted,
+2026-12-23). Every kit device in that bench carries its mismatch draw: the
+varactors, baluns, balun DAC and quads of the LO core, the RF stage, the
+bias cell and the trim level shifters. The table gives the worst sample
+before and after trim.
+
+=======  ===========  =================  =================  ==================
+Band     Temperature  Worst before trim  Worst after trim   Samples with a
+                      (mid code)                            third measurement
+=======  ===========  =================  =================  ==================
+2.4 GHz  -20 C        26.14 dB           38.95 dB           2
+2.4 GHz  85 C         26.81 dB           38.16 dB           2
+5.2 GHz  -20 C        25.41 dB           38.91 dB           2
+5.2 GHz  85 C         25.63 dB           41.74 dB           2
+=======  ===========  =================  =================  ==================
+
+.. figure:: production_trim_slow.png
+
+   Image rejection of the 40 mismatch samples before trim (mid code) and
+   after their own production trim, both bands, slow corner at -20 and
+   85 C (mismatch bench, LO core extracted). Drawn by ``make trim-plot``.
+
+No sample came near the 22 dB edge of the yield rows, so the trim moved
+the varactor code by at most one step (codes 7 to 9) and the balun code by
+up to four steps (codes 4 to 11). The large varactor steps at the top of
+the 5.2 GHz range were not needed by any sample.
 
 5. Register map
 ===============

@@ -60,6 +60,9 @@ PARAMETERS = {
     "noise_figure_5g2":           "Noise figure, DSB estimate, 5.2 GHz",
     "irr_after_trim_typical_2g4": "Image rejection after trim, typical, 2.4 GHz",
     "irr_after_trim_typical_5g2": "Image rejection after trim, typical, 5.2 GHz",
+    "irr_after_production_trim":  "Image rejection after production trim, 40 samples",
+    "if_match_irr":               "Image rejection left by IF amplifier mismatch",
+    "rf_return_loss":             "RF input return loss",
 }
 
 # What each bench simulates
@@ -75,7 +78,9 @@ SOURCES = {
     "trim":        EXTRACTED,
     "if_loop":     SCHEMATIC,
     "test_bus":    SCHEMATIC,
-    "noise":       SCHEMATIC,
+    "noise":       EXTRACTED,
+    "ports":       EXTRACTED,
+    "if_match":    SCHEMATIC,
     "logic":       "RTL and model",
     "flow":        "flow",
 }
