@@ -14,10 +14,10 @@ Iroise-Quad chip bench: whole macro, one transient per band
 .include benches/supplies.inc
 .include benches/macro.inc
 
-* Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved. No KLU: it
-* lost the operating point at ff, 2.7 V and 85 C.
-.options method=trap
+* Trapezoidal integration, because Gear moved the 5.2 GHz phase error by
+* 0.12 deg when the step was halved. KLU needs gmin stepping in steps of 3:
+* with the default 10 it lost the operating point at ff, 2.7 V and 85 C.
+.options method=trap klu gminfactor=3
 
 * supply and every npn13G2 collector and emitter
 .save i(vdd)
@@ -28,13 +28,14 @@ set wr_singlescale
 set wr_vecnames
 set filetype = ascii
 
-* One IF period from 15 ns, maximum step at 80 points a LO period. A window
-* opened at 10 ns still read the 2.4 GHz image rejection 0.2 dB high.
+* One IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
+* and 60 at 5.2 GHz. A window opened at 10 ns still read the 2.4 GHz image
+* rejection 0.2 dB high.
 set t_open = 15n
 set t_stop = 65n
 
 * 2.4 GHz band
-tran 20p $t_stop $t_open 5p
+tran 20p $t_stop $t_open 10p
 write chip_2g4.raw
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)
@@ -49,7 +50,7 @@ echo "idd_ma = $&idd_ma"
 alterparam f_lo = 5.2e9
 alterparam band = 1
 reset
-tran 20p $t_stop $t_open 2.5p
+tran 20p $t_stop $t_open 3.333p
 write chip_5g2.raw
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)

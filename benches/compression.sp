@@ -14,10 +14,10 @@ Iroise-Quad compression bench: whole macro at 2.4 GHz, -40 and -20 dBm
 .include benches/supplies.inc
 .include benches/macro.inc
 
-* Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved. No KLU: it
-* lost the operating point at ff, 2.7 V and 85 C.
-.options method=trap
+* Trapezoidal integration, because Gear moved the 5.2 GHz phase error by
+* 0.12 deg when the step was halved. KLU needs gmin stepping in steps of 3:
+* with the default 10 it lost the operating point at ff, 2.7 V and 85 C.
+.options method=trap klu gminfactor=3
 
 .control
 set wr_singlescale
@@ -30,7 +30,7 @@ set t_stop = 65n
 foreach level -40 -20
   alterparam rf_dbm = $level
   reset
-  tran 20p $t_stop $t_open 5p
+  tran 20p $t_stop $t_open 10p
   let vi = v(if_ip) - v(if_in)
   let vq = v(if_qp) - v(if_qn)
   let vr = v(rf_in)

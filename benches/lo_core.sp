@@ -8,6 +8,9 @@ Iroise-Quad LO-core bench: quadrature of the drawn core at the mid code
 
 vdd vdd 0 {vdd}
 
+* KLU with gmin stepping in steps of 3, as in the macro benches
+.options klu gminfactor=3
+
 * ------------------------------------------------------------------------------
 * LO source and inductors
 * ------------------------------------------------------------------------------

@@ -32,8 +32,9 @@ bibias  0 ibias  i = {100u/300.15} * (temper + 273.15) * v(ibctl)
 
 .include benches/macro.inc
 
-* No KLU here: with it the operating point of the powered start failed at ff,
-* 2.7 V and 85 C, where the default solver converges.
+* KLU needs gmin stepping in steps of 3: with the default 10 it lost the
+* operating point of the powered start at ff, 2.7 V and 85 C.
+.options klu gminfactor=3
 
 * bias rails and every npn13G2 collector and emitter
 .include build/probes/macro.save

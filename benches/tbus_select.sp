@@ -18,6 +18,10 @@ Iroise-Quad test-bus select bench: each rail onto a precharged tester cable
 .include benches/macro.inc
 .ic v(tbus) = {tbus_frac*vdd}
 
+* KLU needs gmin stepping in steps of 3: with the default 10 it lost the
+* operating point at ff, 2.7 V and 85 C.
+.options klu gminfactor=3
+
 * bias rails and every npn13G2 collector and emitter
 .include build/probes/macro.save
 .save v(xdut.vb_rf) v(xdut.vb_lo) v(xdut.vb_casc) v(xdut.vb_pair) v(xdut.vcm_if)

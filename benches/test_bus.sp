@@ -34,6 +34,9 @@ vn7 n7 0 {vdd - 0.1}
 
 xtb s0 s1 s2 s0b s1b s2b n1 n2 n3 n4 n5 n6 n7 tbus vdd 0 test_bus
 
+* KLU with gmin stepping in steps of 3, as in the macro benches
+.options klu gminfactor=3
+
 * tester: a 10 Mohm meter, or a source that holds the pin for the leakage check
 rmeter tbus 0 10meg
 vforce tforce 0 {tbus_level}

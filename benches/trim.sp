@@ -21,20 +21,22 @@ Iroise-Quad trim bench: whole macro at the model's trim codes
 .include benches/supplies.inc
 .include benches/macro.inc
 
-* Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved.
-.options method=trap
+* Trapezoidal integration, because Gear moved the 5.2 GHz phase error by
+* 0.12 deg when the step was halved. KLU needs gmin stepping in steps of 3:
+* with the default 10 it lost the operating point at ff, 2.7 V and 85 C.
+.options method=trap klu gminfactor=3
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* one IF period from 15 ns, maximum step at 80 points a LO period
+* one IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
+* and 60 at 5.2 GHz
 set t_open = 15n
 set t_stop = 65n
 
 * 2.4 GHz band
-tran 20p $t_stop $t_open 5p
+tran 20p $t_stop $t_open 10p
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)
 let vr = v(rf_in)
@@ -45,7 +47,7 @@ wrdata rec_2g4.txt vi vq vr
 alterparam f_lo = 5.2e9
 alterparam band = 1
 reset
-tran 20p $t_stop $t_open 2.5p
+tran 20p $t_stop $t_open 3.333p
 let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)
 let vr = v(rf_in)

@@ -14,24 +14,26 @@ Iroise-Quad trim-span bench: quad outputs at the code-grid edges and mid code
 .include benches/supplies.inc
 .include benches/front.inc
 
-* Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved.
-.options method=trap
+* Trapezoidal integration, because Gear moved the 5.2 GHz phase error by
+* 0.12 deg when the step was halved. KLU needs gmin stepping in steps of 3:
+* with the default 10 it lost the operating point at ff, 2.7 V and 85 C.
+.options method=trap klu gminfactor=3
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* one IF period from 15 ns, maximum step at 80 points a LO period
+* one IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
+* and 60 at 5.2 GHz
 set t_open = 15n
 set t_stop = 65n
 
 foreach f_lo 2.4e9 5.2e9
   alterparam f_lo = $f_lo
   if $f_lo < 3e9
-    set t_max = 5p
+    set t_max = 10p
   else
-    set t_max = 2.5p
+    set t_max = 3.333p
   end
   foreach code 8 15 0
     alterparam var_code = $code

@@ -10,7 +10,7 @@ Runs, in DIR and on $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the LO-only front
 over the code grid and LO power (benches/model/lo_grid.sp), the quad law
 (quad_law.sp), the IF amplifiers in AC (if_ac.sp), the RF stage at two levels
 (mixer_compression.sp) and one front run through the RF stage at the mid code
-(benches/mismatch.sp). With --sweep it adds LO-only runs across each band
+(front.sp). With --sweep it adds LO-only runs across each band
 (lo_sweep.sp). Writes DIR/model_params.txt and prints nothing on success.
 """
 import argparse
@@ -200,7 +200,7 @@ def fit(folder, sweep):
     params.append(("mix.compression_per_v2", (g_large / g_small - 1) / (v_large ** 2 - v_small ** 2)))
 
     # front run through the RF stage at the mid code
-    run_deck("benches/mismatch.sp", folder, "front")
+    run_deck("benches/model/front.sp", folder, "front")
     for band, f_lo, sense in BANDS:
         figures = post.irr(os.path.join(folder, f"rec_{band}.txt"), sense, f_lo + F_IF)
         params += [(f"{band}.front.gain_ratio_db", figures["gain_ratio_db"]),

@@ -15,7 +15,8 @@ Iroise-Quad model run: LO at the quads across each band at the mid code
 .include benches/supplies.inc
 .include benches/front.inc
 
-.options method=trap
+* KLU with gmin stepping in steps of 3, as in the whole-macro benches
+.options method=trap klu gminfactor=3
 .save v(xdut.xlo.lop_i) v(xdut.xlo.lon_i) v(xdut.xlo.lop_q) v(xdut.xlo.lon_q)
 
 .control

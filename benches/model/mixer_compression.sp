@@ -45,7 +45,8 @@ rlqn  oqqn vgq 4k
 rfbq  vgq  vcm_if 4k
 cvgq  vgq  0 1n
 
-.options method=trap
+* KLU with gmin stepping in steps of 3, as in the whole-macro benches
+.options method=trap klu gminfactor=3
 .save v(rf_in) i(vsip) i(vsin) i(vsqp) i(vsqn)
 
 .control

@@ -40,7 +40,8 @@ cvg   vg  0 1n
 cqp   ifp 0 0.3p
 cqn   ifn 0 0.3p
 
-.options method=trap
+* KLU with gmin stepping in steps of 3, as in the whole-macro benches
+.options method=trap klu gminfactor=3
 .save v(lop) v(lon) v(ifp) v(ifn)
 
 .control

@@ -2,23 +2,60 @@
 Operating point lost with KLU at ff, 2.7 V
 =========================================
 
-The startup bench's third run starts with vdd already up and ibias present,
-so ngspice first solves the macro's normal operating point. At the crossing
-of fast process, 85 C and 2.7 V (benches/crossings.toml, corner
-fast_hot_low, lo_core extracted) that operating point failed: dynamic and
-true gmin stepping and source stepping all gave up, the transient stopped
-with "timestep too small", and the bench printed no figure. The same
-bench passed at the three sign-off corners and at the other three
-crossings.
+Every whole-macro bench starts from the DC operating point of the powered
+macro, with the trim codes and the band already at their levels. Newton
+never reaches that point from the zero start, at any corner: the bench
+current drives ibias into a diode-connected NMOS that is still off, the node
+runs to kilovolts, and the npn13G2 thermal nodes go to NaN. ngspice then
+falls back on dynamic gmin stepping, which starts with 1 mS on every
+diagonal and divides it by the gmin factor (10 by default) at each step
+that converges.
 
-Cause: the deck had been switched to the KLU solver to save time. A copy of
-the failing run (the powered start alone, same netlist and models) converged
-without KLU and failed with it, so the solver, not the circuit, lost the
-operating point.
+With KLU, that stepping failed at the crossing of fast process, 85 C and
+2.7 V (benches/crossings.toml, corner fast_hot_low, lo_core extracted). True
+gmin stepping, source stepping and the transient operating point failed
+after it, the startup bench's powered start stopped with "timestep too
+small", and the chip bench failed the same way in all three of its LO
+conditions. Both passed without KLU.
 
-The chip bench, which also ran with KLU, then failed the same way at the
-same crossing, in all three of its LO conditions.
+Cause: the stepping runs through the electro-thermal npn13G2 model, whose
+thermal nodes run away when a step leaves Newton far from the new solution,
+and whether a given step survives depends on rounding. KLU keeps the pivot
+order of its first factorisation for every later refactorisation and has no
+absolute pivot threshold, so it rounds differently from the default solver
+and lost at points where the default solver got through. The runs below
+solve only the operating point of the startup bench, lo_core extracted,
+over the three sign-off corners and the four crossings, relative pivot
+thresholds (pivrel) from 1e-4 to 1e-2, and for part of the runs the codes
+15/0 at band 1 and 0/15 at band 0 in place of the mid codes. The powered
+start is the state of the whole-macro benches, and the unpowered start (vdd
+at 0, ibias present) that of the startup bench's first run.
 
-Fix: no bench uses KLU. startup, tbus_select, chip and compression run with
-ngspice's default solver again, which costs chip and compression about 15 %
-more CPU.
+==========  ==================================  ====  ================================
+Start       Solver and gmin factor              Runs  Operating point lost
+==========  ==================================  ====  ================================
+Powered     Default, 10                         21    none
+Powered     Default, 3                          7     none
+Powered     KLU, 10                             49    5: fast_hot_low at two
+                                                      thresholds, slow at one,
+                                                      fast_wcs_passives at both code
+                                                      pairs
+Powered     KLU, 3 to 20, self-heating off      56    none
+Powered     KLU, 2                              77    none
+Powered     KLU, 3                              77    none
+Unpowered   Default, 10                         7     none
+Unpowered   KLU, 10                             42    none
+Unpowered   KLU, 2                              7     3: slow, slow_cold_high,
+                                                      slow_bcs_passives
+Unpowered   KLU, 3                              42    none
+==========  ==================================  ====  ================================
+
+The runs with npn13G2 self-heating off only locate the cause. Nodesets on
+the bias rails, on the level-shifter latches at their codes and on the
+thermal nodes each moved the failures to other corners and thresholds
+rather than removing them, and a factor of 2 that held every powered start
+lost the unpowered one at the cold corners.
+
+Fix: every bench that runs KLU sets ``.options klu gminfactor=3``. The
+operating points it reaches are those of the default solver, and the
+stepping adds well under a second a run.
