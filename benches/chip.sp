@@ -28,8 +28,8 @@ set wr_singlescale
 set wr_vecnames
 set filetype = ascii
 
-* One IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
-* and 60 at 5.2 GHz. A window opened at 10 ns still read the 2.4 GHz image
+* One IF period from 15 ns, maximum step at 42 points a LO period at 2.4 GHz
+* and 58 at 5.2 GHz. A window opened at 10 ns still read the 2.4 GHz image
 * rejection 0.2 dB high.
 set t_open = 15n
 set t_stop = 65n

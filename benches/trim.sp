@@ -30,8 +30,8 @@ Iroise-Quad trim bench: whole macro at the model's trim codes
 set wr_singlescale
 set wr_vecnames
 
-* one IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
-* and 60 at 5.2 GHz
+* one IF period from 15 ns, maximum step at 42 points a LO period at 2.4 GHz
+* and 58 at 5.2 GHz
 set t_open = 15n
 set t_stop = 65n
 

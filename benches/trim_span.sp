@@ -23,8 +23,9 @@ Iroise-Quad trim-span bench: quad outputs at the code-grid edges and mid code
 set wr_singlescale
 set wr_vecnames
 
-* one IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
-* and 60 at 5.2 GHz
+* One IF period from 15 ns, maximum step at 42 points a LO period at 2.4 GHz
+* and 77 at 5.2 GHz. At 58 points, halving the step moved the 5.2 GHz phase
+* at varactor code 15 by 0.12 deg.
 set t_open = 15n
 set t_stop = 65n
 
@@ -33,7 +34,7 @@ foreach f_lo 2.4e9 5.2e9
   if $f_lo < 3e9
     set t_max = 10p
   else
-    set t_max = 3.333p
+    set t_max = 2.5p
   end
   foreach code 8 15 0
     alterparam var_code = $code

@@ -25,8 +25,8 @@ Iroise-Quad model run: front through the RF stage at the mid code
 set wr_singlescale
 set wr_vecnames
 
-* one IF period from 15 ns, maximum step at 40 points a LO period at 2.4 GHz
-* and 60 at 5.2 GHz
+* one IF period from 15 ns, maximum step at 42 points a LO period at 2.4 GHz
+* and 58 at 5.2 GHz
 set t_open = 15n
 set t_stop = 65n
 
