@@ -59,3 +59,19 @@ lost the unpowered one at the cold corners.
 Fix: every bench that runs KLU sets ``.options klu gminfactor=3``. The
 operating points it reaches are those of the default solver, and the
 stepping adds well under a second a run.
+
+With the fix, the startup and tbus_select benches ran in full at the three
+sign-off corners and the four crossings, and private copies of the chip,
+trim_span, model lo_grid and model front decks, cut to 1 ns records, solved
+every operating point of their runs at the same seven corners (lo_core
+extracted). At the sign-off corners the startup and tbus_select figures
+are those of the default solver to the printed digit, as the table shows
+(largest Vce in V, settling time in us).
+
+========  ==========================  ===========================
+Corner    startup Vce / settling      tbus_select Vce
+========  ==========================  ===========================
+typical   1.286 / 1.00                1.358
+slow      1.213 / 1.00                1.336
+fast      1.425 / 0.99                1.397
+========  ==========================  ===========================
