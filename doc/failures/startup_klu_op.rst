@@ -5,9 +5,9 @@ Operating point lost with KLU at ff, 2.7 V
 Every whole-macro bench starts from the DC operating point of the powered
 macro, with the trim codes and the band already at their levels. Newton
 never reaches that point from the zero start, at any corner: the bench
-current drives ibias into a diode-connected NMOS that is still off, the node
-runs to kilovolts, and the npn13G2 thermal nodes go to NaN. ngspice then
-falls back on dynamic gmin stepping, which starts with 1 mS on every
+current flows into the diode-connected NMOS at ibias while it is still off,
+and the npn13G2 thermal limiter reports NaN. ngspice then falls back on
+dynamic gmin stepping, which starts with a large conductance on every
 diagonal and divides it by the gmin factor (10 by default) at each step
 that converges.
 
@@ -18,12 +18,12 @@ after it, the startup bench's powered start stopped with "timestep too
 small", and the chip bench failed the same way in all three of its LO
 conditions. Both passed without KLU.
 
-Cause: the stepping runs through the electro-thermal npn13G2 model, whose
-thermal nodes run away when a step leaves Newton far from the new solution,
-and whether a given step survives depends on rounding. KLU keeps the pivot
-order of its first factorisation for every later refactorisation and has no
-absolute pivot threshold, so it rounds differently from the default solver
-and lost at points where the default solver got through. The runs below
+Cause: the stepping runs through the electro-thermal npn13G2 model, and
+whether a given step survives depends on rounding. With the self-heating
+turned off, no run failed. KLU keeps the pivot order of its first
+factorisation for every later refactorisation and has no absolute pivot
+threshold, so it rounds differently from the default solver and lost at
+points where the default solver got through. The runs below
 solve only the operating point of the startup bench, lo_core extracted,
 over the three sign-off corners and the four crossings, relative pivot
 thresholds (pivrel) from 1e-4 to 1e-2, and for part of the runs the codes
