@@ -30,9 +30,10 @@ Iroise-Quad mismatch bench: LO path, RF stage and quads, one sample a run
 .save v(vdd) v(va0) v(va1) v(va2) v(va3) v(g0) v(g1) v(g2) v(g3)
 
 * Trapezoidal integration, because at 80 points a LO period Gear still moved
-* the 5.2 GHz phase error by 0.12 deg when the step was halved. KLU held the
-* operating point in every slow-corner run, which is the only corner here.
-.options method=trap klu
+* the 5.2 GHz phase error by 0.12 deg when the step was halved. KLU needs
+* gmin stepping in steps of 3: with the default 10 it lost the operating
+* point at slow once.
+.options method=trap klu gminfactor=3
 
 .control
 set wr_singlescale

@@ -6,7 +6,9 @@ The plan of the macro was reviewed before any design work, and its findings
 DR1 to DR19 are listed in "Design review of the Iroise-Quad plan". A second
 reading of the plan and the specification raised three more cases (R1 to R3
 here). The review of the first cut raised DR20 to DR26, listed in the second
-round of the same document, and section 6 gives the design's answer to each. This document gives, for each, the case that failed, what the design
+round of the same document, and section 6 gives the design's answer to each.
+The review of the built specification raised DR27 to DR31, answered in
+section 7. This document gives, for each, the case that failed, what the design
 does about it and the run or test that covers it. Runs are named by bench,
 corner and netlist. "Schematic" means the xschem netlists of the leaf cells
 with the hand-written SPICE levels above them, and no layout extracted.
@@ -629,3 +631,87 @@ the LO core extracted (benches/model.toml, bench trim_check, 2026-12-23):
 64.96 dB at 5.2 GHz and 40.51 dB at 2.4 GHz, with phase errors of 0.03 and
 1.07 deg. The model is pessimistic at 5.2 GHz for the reason of section 6.3
 and within 2.2 dB at 2.4 GHz.
+
+7. Findings on the built specification
+======================================
+
+The third round of the review read the project after every row had been
+signed off, and reran the CI from a clean clone on another machine. Each
+finding is listed with its failing case, its severity, the fix and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+   * - DR27
+     - No run trimmed a die with mismatch. The trim search picked the mid
+       code at typical and moved the varactor code one step at slow and
+       fast, so the rows after trim were met on nominal parts.
+     - serious
+     - The mismatch bench runs the tester's procedure on each of its 40
+       samples at the slow corner and both temperature ends: a record at
+       the mid code, codes picked from a slow-corner table of every code of
+       both DACs, a record at the picked codes and at most one refinement
+       (tools/trim_pick.py, benches/trim_steps.slow.txt). The IF
+       amplifiers' own I/Q match has a bench of its own. Every code of both
+       DACs was swept once at typical.
+     - Project row irr_after_production_trim: 38.16 dB worst after trim
+       against 30 dB, from 25.41 dB worst before (mismatch, slow, 80
+       samples, core extracted). Project row if_match_irr: 41.96 dB worst
+       against 40 dB (if_match, slow, 80 samples, schematic). Code sweep:
+       the 5.2 GHz varactor code steps back 0.50 deg from code 3 to 4
+       (design failure note "Varactor code steps backwards at 5.2 GHz"),
+       listed in signoff/pending. Picker cases in ``make test``.
+   * - DR28
+     - The noise estimate printed one figure for both bands, took the RF
+       stage at the IF, froze the quads at 80 mV of LO and counted source
+       noise folded from the LO harmonics as signal.
+     - minor
+     - The quad bases are held at 16 instants of the corner's measured LO
+       waveform, the RF stage's noise is taken at its band, and the source
+       share comes from the measured first-harmonic conversion gain of
+       that band and corner (design failure note "Noise estimate read the RF stage at
+       the IF"). The source resistor's own temperature setting read
+       317 K in ``.noise``, so its 290 K noise is added in the post step.
+     - noise, three corners, core extracted: 17.67 to 19.12 dB at
+       2.4 GHz and 17.94 to 19.11 dB at 5.2 GHz, still over the 12 dB
+       stretch limit. Known-answer mixers read within 0.02 dB of their
+       analytic noise figures (``make test``).
+   * - DR29
+     - The datasheet gave the LO input as 50 ohm, where the extracted core
+       reads 44.6-j23.3 ohm at 2.4 GHz and 29.8-j7.7 ohm at 5.2 GHz at the
+       mid code.
+     - minor
+     - The ports bench prints the LO and RF input impedance and return
+       loss at varactor codes 0, 8 and 15, both bands, every corner. The
+       datasheet states the LO figures as measured.
+     - Project row rf_return_loss: 24.27 dB worst against 10 dB (ports,
+       slow, whole macro, core extracted). LO return loss 7.3 to 15.0 dB
+       over codes, bands and corners (datasheet section 3.1).
+   * - DR30
+     - The chip bench at slow, LO -3 dBm, ran past its 20-minute limit on
+       a loaded machine.
+     - serious
+     - DR30_FIX
+     - DR30_RUN
+   * - DR31
+     - lo_path and noise placed lo_core's children from their schematics,
+       so lo_path read +2.98 deg at slow, 5.2 GHz where the drawn core
+       reads -1.37 deg.
+     - minor
+     - Both benches place the extracted lo_core and probe its labelled
+       nets. lo_path has no row, so it left signoff/iroise_quad.toml and
+       runs with the crossings (design failure note "LO-path bench described the
+       schematic, not the core"). if_loop now breaks its loops with Tian's probe, so the
+       feedback network keeps its load (design failure note "IF loop break
+       dropped the feedback network's load").
+     - lo_path, slow, 5.2 GHz, core extracted: -1.37 deg, the lo_core
+       bench's figure. if_loop, three corners, schematic: 61.89 deg worst
+       (fast, differential) against 62.12 deg with the old break; the
+       planted Miller-capacitor fault still reads 40.55 deg.
