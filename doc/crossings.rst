@@ -104,25 +104,25 @@ it is given for comparison and does not bind at a crossing.
    * - quadgen, lo_balun, balun_dac, quad
      - lo_path
      - quadrature error at the quads, mid code, LO 0 dBm, 2.4 / 5.2 GHz
-     - 3.76 deg, slow_bcs_passives / 3.63 deg, fast_wcs_passives
+     - 3.61 deg, slow_bcs_passives / -1.07 deg, slow_cold_high
      - -7 to +7 deg (lo_core row)
      - yes
    * - quadgen, lo_balun, balun_dac, quad
      - lo_path
      - I/Q amplitude ratio at the quads, 2.4 / 5.2 GHz
-     - -0.034 dB, fast_wcs_passives / 0.021 dB, fast_wcs_passives
+     - -0.037 dB, fast_wcs_passives / 0.019 dB, fast_wcs_passives
      -
      -
    * - quadgen, lo_balun, balun_dac, quad
      - lo_path
      - varactor trim, short side, 2.4 / 5.2 GHz
-     - 15.2 deg, slow_cold_high / 11.4 deg, fast_wcs_passives
+     - 15.2 deg, slow_cold_high / 12.0 deg, fast_wcs_passives
      - (at least 12 deg)
      - (no)
    * - quadgen, lo_balun, balun_dac, quad
      - lo_path
      - balun code reach at the quads, each way
-     - 2.68 dB, slow_cold_high, 5.2 GHz
+     - 2.60 dB, slow_cold_high, 5.2 GHz
      -
      -
    * - quadgen, lo_balun, balun_dac, quad
@@ -165,10 +165,16 @@ it is given for comparison and does not bind at a crossing.
 3. Findings
 ===========
 
-The varactor trim's short side at 5.2 GHz falls to 11.4 and 11.8 deg at the
+The lo_path rows were run again with lo_path placing the extracted lo_core
+(``signoff sim benches/crossings.toml lo_path`` at each crossing,
+2026-12-23), because its earlier runs placed lo_core's children from their
+schematics. The other rows come from the earlier runs, made before the
+benches took KLU and their present time steps, and were not run again.
+
+The varactor trim's short side at 5.2 GHz falls to 11.96 and 12.34 deg at the
 quads at fast_wcs_passives and slow_cold_high, the two crossings that put
 wcs passives with vdd at 3.3 V on the varactor switches. The trim-span rows are set at the typical corner,
-where the same side reaches 13.9 deg at the quad LO inputs (lo_path bench)
+where the same side reaches 14.3 deg at the quad LO inputs (lo_path bench)
 and 17.41 deg at the quad outputs (trim_span bench, IF record of the quads
 into the IF amplifiers' input loads), so no row is missed. The long side reaches 25.3 deg
 or more at both.

@@ -95,37 +95,36 @@ fast     ff       3.3 V  1.32 V   85 C         bcs
 
 .. Written by tools/datasheet_tables.py from a signoff values.csv.
 
-The figures below come from ``signoff run signoff/iroise_quad.toml`` in the CI
-runs of commits ab976aa and 0e5b558 on 2026-12-23, which both ended SIGNOFF
-PASS with the same values. Each is the worst of its row at that corner,
-against the limit of the specification. A dash marks a corner at which the row
-is not judged, and a stretch row gates nothing. In the source column,
-extracted core means transistors with the LO core simulated from its
-extraction and every other cell from its schematic, and schematic means
-transistors from the schematics alone.
+The figures below come from the CI run of commit 2a308cb on 2026-12-23, which
+ended SIGNOFF PASS. Each is the worst of its row at that corner, against the
+limit of the specification. A dash marks a corner at which the row is not
+judged, and a stretch row gates nothing. In the source column, extracted core
+means transistors with the LO core simulated from its extraction and every
+other cell from its schematic, and schematic means transistors from the
+schematics alone.
 
 ======================================================  =============  ====  =======  =====  =====  =====================
 Parameter                                               Limit          Unit  Typical  Slow   Fast   Source
 ======================================================  =============  ====  =======  =====  =====  =====================
-Image rejection after trim, 2.4 GHz                     at least 30    dB    63.15    42.04  59.19  extracted core
-Image rejection after trim, 5.2 GHz                     at least 30    dB    48.62    69.38  44.15  extracted core
-Conversion gain, 2.4 GHz, LO -3 dBm                     at least 10    dB    17.50    17.63  17.10  extracted core
+Image rejection after trim, 2.4 GHz                     at least 30    dB    58.60    41.80  56.77  extracted core
+Image rejection after trim, 5.2 GHz                     at least 30    dB    49.55    68.53  43.62  extracted core
+Conversion gain, 2.4 GHz, LO -3 dBm                     at least 10    dB    17.52    17.65  17.12  extracted core
 Conversion gain, 5.2 GHz, LO -3 dBm                     at least 10    dB    17.42    17.57  17.04  extracted core
 Gain change at -20 dBm RF, 2.4 GHz                      at most 1      dB    0.15     0.23   0.10   extracted core
-IF amplifier loop phase margin                          at least 55    deg   66.96    70.51  62.12  schematic
+IF amplifier loop phase margin                          at least 55    deg   66.37    70.72  61.89  schematic
 Mismatch yield, 22 dB before trim, 2.4 GHz              at least 0.95        -        1.00   -      extracted core
 Mismatch yield, 22 dB before trim, 5.2 GHz              at least 0.95        -        1.00   -      extracted core
 Supply current at 3.0 V                                 at most 21     mA    11.38    -      -      extracted core
-Phase trim reach each way, 2.4 GHz                      at least 12    deg   16.75    -      -      extracted core
+Phase trim reach each way, 2.4 GHz                      at least 12    deg   16.72    -      -      extracted core
 Phase trim reach each way, 5.2 GHz                      at least 12    deg   17.41    -      -      extracted core
 Amplitude trim reach each way, 2.4 GHz                  at least 1.5   dB    1.84     -      -      extracted core
 Amplitude trim reach each way, 5.2 GHz                  at least 1.5   dB    1.70     -      -      extracted core
-Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm              at most 1.5    V     1.252    1.237  1.363  extracted core
+Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm              at most 1.5    V     1.252    1.237  1.361  extracted core
 Largest npn13G2 Vce at power-up                         at most 1.5    V     1.286    1.213  1.425  extracted core
-Image rejection at mid code, typical                    at least 22    dB    48.62    -      -      extracted core
-Image rejection at mid code                             at least 22    dB    48.62    37.29  34.81  extracted core
+Image rejection at mid code, typical                    at least 22    dB    49.55    -      -      extracted core
+Image rejection at mid code                             at least 22    dB    49.55    37.43  34.58  extracted core
 Settling time after supply ramp                         at most 10     us    1.00     1.00   0.99   extracted core
-Model conversion gain error                             at most 1      dB    0.04     0.04   0.06   model, extracted core
+Model conversion gain error                             at most 1      dB    0.05     0.04   0.06   model, extracted core
 Controller testbench failures                           at most 0            0        -      -      RTL and model
 Unknown controller outputs after reset                  at most 0            0        -      -      RTL and model
 Controller routing and DRC violations                   at most 0            0        -      -      flow
@@ -133,13 +132,16 @@ Controller setup slack                                  at least 0     ns    0.7
 Controller hold slack                                   at least 0     ns    0.133    -      -      flow
 Largest npn13G2 Vce, test-bus switching                 at most 1.5    V     1.358    1.336  1.397  extracted core
 Test-bus gates on at select code 0                      at most 0            0        0      0      schematic
-Image rejection at mid code, LO -3 dBm                  at least 22    dB    50.82    38.23  35.17  extracted core
-Image rejection at mid code, LO +3 dBm, RF -20 dBm      at least 22    dB    46.74    36.67  34.35  extracted core
-Image rejection after trim, LO -3 and +3 dBm            at least 30    dB    45.92    37.60  44.14  model
-Noise figure, DSB estimate, 2.4 GHz (stretch)           at most 12     dB    21.26    20.20  22.53  schematic
-Noise figure, DSB estimate, 5.2 GHz (stretch)           at most 12     dB    21.26    20.20  22.53  schematic
-Image rejection after trim, typical, 2.4 GHz (stretch)  at least 40    dB    63.15    -      -      extracted core
-Image rejection after trim, typical, 5.2 GHz (stretch)  at least 40    dB    48.62    -      -      extracted core
+RF input return loss                                    at least 10    dB    29.83    24.27  36.63  extracted core
+Image rejection at mid code, LO -3 dBm                  at least 22    dB    52.13    38.57  34.93  extracted core
+Image rejection at mid code, LO +3 dBm, RF -20 dBm      at least 22    dB    47.42    36.69  34.10  extracted core
+Image rejection after production trim, 40 samples       at least 30    dB    -        38.16  -      extracted core
+Image rejection after trim, LO -3 and +3 dBm            at least 30    dB    46.60    37.35  43.61  model
+Image rejection left by IF amplifier mismatch           at least 40    dB    -        41.96  -      schematic
+Noise figure, DSB estimate, 2.4 GHz (stretch)           at most 12     dB    18.24    17.67  19.12  extracted core
+Noise figure, DSB estimate, 5.2 GHz (stretch)           at most 12     dB    18.40    17.94  19.11  extracted core
+Image rejection after trim, typical, 2.4 GHz (stretch)  at least 40    dB    58.60    -      -      extracted core
+Image rejection after trim, typical, 5.2 GHz (stretch)  at least 40    dB    49.55    -      -      extracted core
 ======================================================  =============  ====  =======  =====  =====  =====================
 
 .. end generated: electrical
@@ -150,7 +152,8 @@ Image rejection after trim, typical, 5.2 GHz (stretch)  at least 40    dB    48.
 The LO and RF input impedances below come from the ports bench, a
 small-signal run of the whole macro with the LO core extracted and the LO
 and RF sources off (``signoff sim signoff/iroise_quad.toml ports`` at each
-corner, 2026-12-23). Each cell gives the impedance in ohm and the return
+corner, 2026-12-23; the CI run of commit 2a308cb gave the same RF return
+loss). Each cell gives the impedance in ohm and the return
 loss against 50 ohm in brackets, at varactor codes 0, 8 and 15. No pad or
 ESD capacitance is included at either pin.
 
@@ -504,7 +507,7 @@ IF amplifiers              benches/model/if_ac.sp     if_amp on quad loads,     
                                                       schematic                       not depend on the codes
 RF stage                   benches/model/             micromixer, schematic           gain at -40 and -20 dBm, for compression
                            mixer_compression.sp
-Front at the mid code      benches/mismatch.sp        LO core extracted               conversion gain and imbalance through the
+Front at the mid code      benches/model/front.sp     LO core extracted               conversion gain and imbalance through the
                                                                                       RF stage at the mid code
 =========================  =========================  ==============================  ===============================================
 
@@ -564,7 +567,8 @@ and feeds the tails down the axis. The plot below is drawn by
    Drawn LO core (build/layout/lo_core.gds).
 
 The table gives the figures of ``signoff run signoff/lo_core.toml`` in the
-CI run of commit ab976aa on 2026-12-23, which ended SIGNOFF PASS. The
+CI runs of commits ab976aa and 2a308cb on 2026-12-23, which both ended
+SIGNOFF PASS with the same figures. The
 quadrature error is taken at the quad inputs at the mid codes and LO 0 dBm
 (lo_core bench, LO core extracted).
 
@@ -594,25 +598,22 @@ come from ``make model-sweep``. The crossings of process and supply beyond
 the three corners are recorded in "Iroise-Quad corner crossings".
 
 The macro is signed off only by a run whose last line reads SIGNOFF PASS.
-In the CI run of commit ab976aa both configurations ended SIGNOFF PASS,
+In the CI run of commit 2a308cb both configurations ended SIGNOFF PASS,
 with the four planted faults of signoff/iroise_quad.toml and the layout
 fault of signoff/lo_core.toml caught. The open items stand in
 signoff/pending, and CI prints them. They are the following.
 
 - The double-sideband noise figure misses its stretch limit of 12 dB, at
-  20.2 to 22.5 dB over the three corners (noise bench, schematic). It is an
-  estimate from ``.noise`` with the quads frozen at eight LO phases,
-  because ngspice has no periodic noise analysis. The frozen quads take the
-  RF stage's noise at the IF, so the estimate does not depend on the band
-  and both rows read the same. A stretch row gates nothing.
-- The CPU time of CI is over its budget. The clean-clone runs of commits
-  ab976aa and 0e5b558 took 284 and 282 CPU-minutes against the 150 that
-  keep CI within 120 minutes on two cores. The 80 mismatch runs take about
-  160 of them and the trim bench 38.
-- The check that image rejection at the mid code does not move when the IF
-  window opens one period later misses its 0.2 dB bound. The move is
-  0.75 to 2.99 dB in the chip, compression and mismatch benches, while the
-  phase error moves by less than 0.05 degrees against its 0.1 degree
-  bound. At 48 to 64 dB of rejection, 0.2 dB is 0.002 to 0.005 degrees of
-  phase. The trim bench at slow moves by 0.27 dB at 2.4 GHz, where it
-  reads 42.0 dB, and its phase error by 0.03 degrees.
+  17.67 to 19.12 dB over both bands and the three corners (section 3.2). It
+  is an estimate, because ngspice has no periodic noise analysis. A
+  stretch row gates nothing.
+- The CPU time of CI is over its budget. The clean-clone run of commit
+  2a308cb took 225 CPU-minutes and 2064 s on 8 cores, against the 150 that
+  keep CI within 120 minutes on two cores. The 80 mismatch runs, each with
+  its production trim, take about 131 of them.
+- The check that image rejection does not move when the IF window opens
+  one period later misses its 0.2 dB bound at the mid code and the trim
+  codes, where the rejection is 37 to 69 dB. It moves by 0.15 to 4.1 dB
+  there, while the phase error moves by at most 0.088 degrees against its
+  0.1 degree bound.
+- The 5.2 GHz varactor code is not monotonic (section 4.1).

@@ -698,8 +698,18 @@ that covers it.
      - The chip bench at slow, LO -3 dBm, ran past its 20-minute limit on
        a loaded machine.
      - serious
-     - DR30_FIX
-     - DR30_RUN
+     - KLU in every transient bench, with gmin stepping in steps of 3
+       because the default steps of 10 lost the operating point at ff,
+       2.7 V, 85 C and once at slow (design failure note "Operating point
+       lost with KLU at ff, 2.7 V"). IF records at 42 and 58 points a LO
+       period (10 and 3.333 ps; trim_span keeps 2.5 ps at 5.2 GHz), each
+       checked once for a halved step and a later window. The model's
+       front run has a deck of its own. Every bench's limit is about 7.5
+       times its longest measured wall time for one run: three times, and
+       2.5 times again for a slower machine.
+     - chip at slow: 243 CPU-s and 261 s of wall time a run with five to
+       seven other runs on the machine (388 CPU-s before), limit 35
+       minutes. The CPU time of the whole CI is in section 7.1.
    * - DR31
      - lo_path and noise placed lo_core's children from their schematics,
        so lo_path read +2.98 deg at slow, 5.2 GHz where the drawn core

@@ -56,7 +56,12 @@ The trim_span rows at 5.2 GHz come from the same check at 2.5 ps without
 KLU, whose 15 to 65 ns records the bench with KLU reproduces to the last
 digit. At 3.333 ps the same records moved by 0.032 to 0.049 deg.
 
-Phase error moves by 0.026 to 0.049 deg everywhere, within 0.1 deg. Where
+The mismatch bench was checked at slow on two mismatch samples at -20 and
+85 C, record by record at the same codes (16 records, window 65 to 115 ns
+against 15 to 65 ns). Every copy picked the same codes, and phase error
+moved by 0.001 to 0.031 deg at 2.4 GHz and 0.013 to 0.088 deg at 5.2 GHz.
+
+Phase error moves by 0.001 to 0.088 deg everywhere, within 0.1 deg. Where
 the image rejection is 37 to 69 dB (the mid code and the trim codes), 0.2 dB
 is only 0.001 to 0.04 deg of phase, and it moves by 0.15 to 4.1 dB for the
 later window. That misses the 0.2 dB of the design review and is listed in

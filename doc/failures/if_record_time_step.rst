@@ -80,3 +80,10 @@ against -30.231 deg), so that bench keeps 2.5 ps in that band. Image
 rejection still moves by up to 3.1 dB for a halved step (trim, slow,
 5.2 GHz, 68.53 against 65.42 dB), because at 37 to 69 dB it resolves
 hundredths of a degree.
+
+The mismatch bench, with its production-trim records, was checked the same
+way at slow on two mismatch samples at -20 and 85 C, record by record at the
+same codes (16 records, each at 5 ps and 1.667 ps against 10 ps and
+3.333 ps). Every halved-step copy picked the same codes, and phase error
+moved by 0.009 to 0.051 deg at 2.4 GHz and 0.076 to 0.088 deg at 5.2 GHz,
+within 0.1 deg but close to it.

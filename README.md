@@ -16,6 +16,9 @@ that places it. The other cells are simulated from their schematics. A
 real-number SystemVerilog model, fitted at each corner from short block
 runs, carries the 16 by 16 trim map of each band, and its trim search picks
 the codes at which the trim bench simulates the whole macro on transistors.
+Each of the 40 mismatch samples at the slow corner is also trimmed as a
+production tester would trim it: measured at the mid code, given codes from
+a table of every code's step, and measured again.
 The test controller behind the three-wire test port is synthesisable
 SystemVerilog, runs around the model in a self-checking testbench, and goes
 through the kit's stock OpenROAD flow. The datasheet is
@@ -115,13 +118,16 @@ The make targets below cover the work.
 | `make layout` | Draws lo_core with `layout/lo_core.tcl` into build/layout/lo_core.gds and writes its LVS netlist |
 | `make extract` | Extracts lo_core with Magic and merges its MOS fingers into build/layout/lo_core.reduced.spice |
 | `make layout-png` | Redraws doc/lo_core_layout.png from the GDS |
-| `make crossings` | Runs the block benches at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
+| `make crossings` | Runs the block benches, and lo_path, at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
 | `make model` | Builds the model's trim search (build/model/trim_search.vvp), which the trim bench calls |
 | `make logic`, `make flow` | Compiles the controller's testbenches; runs the stock OpenROAD flow on the controller and prints its violations and slack |
 | `make model-sweep` | Fits the model at the three corners with LO-frequency runs and writes its maps, sweeps and LO-power curves to build/model/ (outside CI, about 7 CPU-minutes a corner) |
 | `make trim-check` | Simulates the macro at the slow corner, at the LO power where the model's rejection after trim is lowest (outside CI) |
 | `make datasheet-plots` | Redraws the datasheet's plots under doc/ from build/model/ (needs matplotlib) |
-| `make check` | Everything CI does: netlists, layout, extraction, the model, the tests of irr, compression, model and controller (`make test`), `signoff run signoff/lo_core.toml` and `signoff run signoff/iroise_quad.toml` |
+| `make trim-steps` | Measures every code of both DACs at the slow corner, both temperature ends, and rewrites the production trim's step table benches/trim_steps.slow.txt (outside CI, about 13 minutes on 4 cores) |
+| `make code-sweep` | Runs every code of both DACs at typical with the LO at the quads and rewrites doc/code_sweep.rst (outside CI) |
+| `make trim-plot` | Redraws doc/production_trim_slow.png from a mismatch run (`TRIM_RUN`, default the folder of `signoff sim ... mismatch`; needs matplotlib) |
+| `make check` | Everything CI does: netlists, layout, extraction, the model, the tests of irr, compression, model, controller, noise method and trim picker (`make test`), `signoff run signoff/lo_core.toml` and `signoff run signoff/iroise_quad.toml` |
 
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
@@ -169,12 +175,13 @@ The sources are laid out as follows.
 | `spice/` | lo_core, rx_front (with rx_core) and iroise_quad levels, inductor model |
 | `layout/` | `lo_core.tcl`, the Magic script of the drawn core, and the GDS post step that adds EXTBlock |
 | `benches/` | ngspice decks, one a bench, and the crossing corners |
-| `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression |
+| `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression, front run at the mid code |
+| `benches/trim_steps.*` | Step-table and code-sweep benches and the generated step table of the production trim |
 | `model/` | Real-number model (package, testbench module) and the trim search |
 | `rtl/` | irr_pkg (image-rejection fit), number_text_pkg (number checks of the text readers) and trim_ctrl (test controller) |
 | `flow/` | Stock OpenROAD flow script, its configuration and constraints, and the final timing at the slow and fast libraries |
-| `tools/` | irr command-line build, bench post steps, model fit, trim, logic and model-sweep bench commands, npn13G2 probe list, MOS finger merge, layout and datasheet plots, datasheet tables |
-| `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression and model cases |
+| `tools/` | irr command-line build, bench post steps, model fit, trim, logic and model-sweep bench commands, production-trim picker and step-table generator, noise post step, npn13G2 probe list, MOS finger merge, layout and datasheet plots, datasheet tables |
+| `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression, model, noise-method and trim-picker cases |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/` | Datasheet with its plots, design review table, crossings, design failure notes, layout plot |
