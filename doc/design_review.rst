@@ -725,3 +725,18 @@ that covers it.
        bench's figure. if_loop, three corners, schematic: 61.89 deg worst
        (fast, differential) against 62.12 deg with the old break; the
        planted Miller-capacitor fault still reads 40.55 deg.
+
+7.1 CI cost with the production trim
+------------------------------------
+
+``.ci/run`` on a clean clone of commit 2a308cb (2026-12-23, 8 cores, an
+empty HOME and a copy of the shared documents beside it) exited 0 after
+2064 s of wall time and 225 CPU-minutes, and both configurations ended
+SIGNOFF PASS. Every bench but mismatch came down from about 149 to 94
+CPU-minutes through KLU and the coarser IF-record steps of DR30. The 80
+mismatch runs take about 131 CPU-minutes, because each now carries a
+trimmed record a band on top of the yield rows' record, and the noise,
+port and IF-match benches add about 13. The total misses both the 150
+CPU-minutes that keep CI within 120 minutes on two cores and the 200 that
+would keep it within 100 minutes. The production trim was kept, and the
+item stands in signoff/pending with its attempts.

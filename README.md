@@ -46,41 +46,44 @@ codes and bias enter from below.
 
 The table gives the figures of `signoff run signoff/iroise_quad.toml` and
 `signoff run signoff/lo_core.toml` in `.ci/run` on a clean clone of commit
-ab976aa on 2026-12-23, where both ended SIGNOFF PASS. The CI of commit
-0e5b558 gave the same values. lo_core is simulated
-from its extraction, with its MOS fingers merged by `tools/reduce_mos.py`, in
-chip, compression, mismatch, trim_span, trim, startup and tbus_select, and
-in the model's block runs that place it. if_loop, test_bus and noise contain
-no lo_core, and lo_path and noise place lo_core's children from their
-schematics. Each figure is the worst over the corners that the row names.
-The datasheet gives every row at each corner.
+2a308cb on 2026-12-23, where both ended SIGNOFF PASS. lo_core is simulated
+from its extraction, with its MOS fingers merged by `tools/reduce_mos.py`,
+in chip, compression, mismatch, trim_span, trim, startup, tbus_select,
+noise and ports, in lo_path (outside CI) and in the model's block runs that
+place it. if_loop, if_match and test_bus contain no lo_core. Each figure is
+the worst over the corners that the row names. The datasheet gives every
+row at each corner.
 
 | Row | Limit | Figure | Bench, corner, netlist |
 |---|---|---|---|
-| Image rejection after trim, 2.4 / 5.2 GHz | at least 30 dB | 42.04 / 44.15 dB | trim, slow / fast, core extracted, codes from the model's search |
-| Image rejection after trim, typical (stretch) | at least 40 dB | 63.15 / 48.62 dB | trim, typical, core extracted |
-| Image rejection after trim at LO -3 and +3 dBm, 0 dBm codes | at least 30 dB | 37.60 dB | trim, slow, 5.2 GHz, LO -3 dBm, model fitted at the corner |
+| Image rejection after trim, 2.4 / 5.2 GHz | at least 30 dB | 41.80 / 43.62 dB | trim, slow / fast, core extracted, codes from the model's search |
+| Image rejection after trim, typical (stretch) | at least 40 dB | 58.60 / 49.55 dB | trim, typical, core extracted |
+| Image rejection after production trim, 40 mismatch samples, both bands | at least 30 dB | 38.16 dB (25.41 dB before trim) | mismatch, slow, 85 C, 2.4 GHz, core extracted |
+| Image rejection left by the IF amplifiers' mismatch, 40 samples | at least 40 dB | 41.96 dB | if_match, slow, -20 C, schematic |
+| Image rejection after trim at LO -3 and +3 dBm, 0 dBm codes | at least 30 dB | 37.35 dB | trim, slow, 5.2 GHz, LO -3 dBm, model fitted at the corner |
 | Model conversion gain against the transistors at the trim codes | at most 1 dB | 0.06 dB | trim, fast, core extracted |
-| Conversion gain, 2.4 / 5.2 GHz, LO -3 dBm | at least 10 dB | 17.10 / 17.04 dB | chip, fast, core extracted |
-| Conversion gain at LO 0 dBm, 2.4 / 5.2 GHz | | 17.57 / 17.54 dB | trim, typical, core extracted |
-| Image rejection at the mid code, typical, 2.4 / 5.2 GHz | at least 22 dB | 63.15 / 48.62 dB | chip, typical, core extracted |
-| Image rejection at the mid code, every corner, LO 0 dBm | at least 22 dB | 34.81 dB | chip, fast, 2.4 GHz, core extracted |
-| Image rejection at the mid code, every corner, LO -3 dBm | at least 22 dB | 35.17 dB | chip, fast, 2.4 GHz, core extracted |
-| Image rejection at the mid code, every corner, LO +3 dBm, RF -20 dBm | at least 22 dB | 34.35 dB | chip, fast, 2.4 GHz, core extracted |
+| Conversion gain, 2.4 / 5.2 GHz, LO -3 dBm | at least 10 dB | 17.12 / 17.04 dB | chip, fast, core extracted |
+| Conversion gain at LO 0 dBm, 2.4 / 5.2 GHz | | 17.58 / 17.54 dB | trim, typical, core extracted |
+| Image rejection at the mid code, typical, 2.4 / 5.2 GHz | at least 22 dB | 58.60 / 49.55 dB | chip, typical, core extracted |
+| Image rejection at the mid code, every corner, LO 0 dBm | at least 22 dB | 34.58 dB | chip, fast, 2.4 GHz, core extracted |
+| Image rejection at the mid code, every corner, LO -3 dBm | at least 22 dB | 34.93 dB | chip, fast, 2.4 GHz, core extracted |
+| Image rejection at the mid code, every corner, LO +3 dBm, RF -20 dBm | at least 22 dB | 34.10 dB | chip, fast, 2.4 GHz, core extracted |
 | Gain change, small signal to -20 dBm, 2.4 GHz | at most 1 dB | 0.23 dB | compression, slow, core extracted |
-| IF amplifier loop phase margin | at least 55 deg | 62.1 deg | if_loop, fast, schematic |
+| IF amplifier loop phase margin, Tian's probe | at least 55 deg | 61.89 deg | if_loop, fast, schematic |
 | Mismatch yield at 22 dB, 40 samples, 2.4 and 5.2 GHz | at least 0.95 | 1.00 at -20 and 85 C | mismatch, slow, core extracted |
 | Supply current at 3.0 V | at most 21 mA | 11.38 mA | chip, typical, core extracted |
-| Phase trim reach each way, 2.4 / 5.2 GHz | at least 12 deg | 16.75 / 17.41 deg | trim_span, typical, core extracted |
+| Phase trim reach each way, 2.4 / 5.2 GHz | at least 12 deg | 16.72 / 17.41 deg | trim_span, typical, core extracted |
 | IF amplitude trim reach each way, 2.4 / 5.2 GHz | at least 1.5 dB | 1.84 / 1.70 dB | trim_span, typical, core extracted |
-| Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm | at most 1.5 V | 1.363 V | chip, fast, core extracted |
+| RF input return loss, 2.4 and 5.2 GHz, varactor codes 0, 8, 15 | at least 10 dB | 24.27 dB | ports, slow, whole macro, core extracted |
+| LO input return loss (no row) | | 7.3 dB | ports, fast, 5.2 GHz, varactor code 15, core extracted |
+| Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm | at most 1.5 V | 1.361 V | chip, fast, core extracted |
 | Largest npn13G2 Vce during power-up, ibias early and late | at most 1.5 V | 1.425 V | startup, fast, core extracted |
 | Largest npn13G2 Vce, bias rail switched onto a 50 pF cable | at most 1.5 V | 1.397 V | tbus_select, fast, core extracted |
 | Test-bus gates on at select code 0 | 0 | 0 | test_bus, every corner, schematic |
 | Settling after the supply ramp | at most 10 us | 1.00 us | startup, slow, core extracted |
-| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (182 frames) | logic, RTL around the model fitted at typical, Icarus |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic, RTL around the model fitted at typical, Icarus |
 | Controller routing violations, setup and hold slack, 5 % derate | 0, at least 0 ns | 0, 0.788 ns, 0.133 ns | flow, stock OpenROAD flow, slow and fast libraries |
-| Noise figure, double sideband (estimate, stretch) | at most 12 dB | 22.5 dB, missed | noise, fast, schematic |
+| Noise figure, double sideband, 2.4 / 5.2 GHz (estimate, stretch) | at most 12 dB | 19.12 / 19.11 dB, missed | noise, fast, core extracted |
 | LO core: quadrature error at the quads, 2.4 / 5.2 GHz | -7 to +7 deg | -1.39 to 2.06 / -1.37 to 0.76 deg | lo_core, three corners, extracted |
 | LO core: DRC errors, LVS | 0, match | 0, match | lo_core.toml |
 | LO core: area | | 120750 um2 | lo_core.toml |
@@ -92,7 +95,8 @@ through the RF stage at the mid code), searches all 256 code pairs a band
 on it, and simulates the macro at the chosen codes. At the slow corner,
 where the model's rejection at LO -3 dBm with the 0 dBm codes is lowest,
 the same codes gave 40.51 dB at 2.4 GHz and 64.96 dB at 5.2 GHz on
-transistors (`make trim-check`, outside CI). The model's accuracy against
+transistors (`make trim-check`, outside CI, run before the benches took KLU
+and their present time steps). The model's accuracy against
 the transistors is in doc/design_review.rst, section 6.3.
 
 Four faults are planted in copies of the project and caught in the same
@@ -102,11 +106,22 @@ reach at both bands, 4.66 and 10.38 deg at typical in a separate run), and
 a lock that a later frame clears (logic bench). The layout fault of
 lo_core.toml (an open quad load) is caught by LVS.
 
+The production trim runs inside the mismatch bench. Each sample is
+recorded at the mid code, which the yield rows judge, then
+`tools/trim_pick.py` measures the record with the project's irr, picks both
+codes of the band from the slow-corner step table benches/trim_steps.slow.txt
+and the deck simulates them, with at most one refinement. Every kit device
+in that bench carries its mismatch draw. No sample came near the yield
+row's 22 dB edge (25.41 dB worst), so the varactor code moved by one step
+at most.
+
 Items that are missed stand in `signoff/pending` with their reason, and CI
-prints that list: the noise-figure stretch row, the CPU time of CI, and the
-window-shift check of the IF records at the mid code. The noise figure is an
-estimate from `.noise` with the quads frozen at eight LO phases, because
-ngspice has no periodic noise analysis.
+prints that list: the noise-figure stretch row, the CPU time of CI, the
+window-shift check of the IF records at the mid and trim codes, and the
+5.2 GHz varactor code, which steps back by 0.50 deg from code 3 to 4. The
+noise figure is an estimate from `.noise` with the quad bases held at 16
+instants of the corner's measured LO, because ngspice has no periodic noise
+analysis (datasheet section 3.2).
 
 ## 3. Use
 
@@ -131,31 +146,39 @@ The make targets below cover the work.
 
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
-the machine's core count. The CI run of section 2 took 3086 s of wall time
-and 284 CPU-minutes on 8 cores and exited 0, and that of 0e5b558 2888 s and
-282 CPU-minutes. That is over the 150
-CPU-minutes that keep CI within 120 minutes on a 2-core machine, and the
-item stands in `signoff/pending`.
+the machine's core count. The CI run of section 2 took 2064 s of wall time
+and 225 CPU-minutes on 8 cores and exited 0. That is over the 150
+CPU-minutes that keep CI within 120 minutes on a 2-core machine, and over
+the 200 that would keep it within 100 minutes, and the item stands in
+`signoff/pending` with its attempts. The production trim doubles the
+mismatch bench's records, and the mismatch bench takes more than half of
+the CPU time.
 
-Each bench's CPU time for one run is given below. It was measured with
-`/usr/bin/time` on `signoff sim` at one corner, on the 8-core machine while
-other simulations ran. The runs per CI come from the rows, and the planted
-faults rerun their rows. These add up to about 310 CPU-minutes, against the
-284 that the whole CI measured.
+Each bench's cost is given below. The wall time of a run is taken from the
+file times of its run folder in the CI run of section 2, where eight runs
+shared the 8 cores, and the CPU time of one run from `/usr/bin/time` on
+`signoff sim` at that corner, on the same 8-core machine with two to seven
+other runs. Each single-thread run's CPU time was within a few percent of
+its wall time. The runs per CI come from the rows, and the planted faults
+rerun their rows. Each limit is at least 7.5 times the longest wall time
+seen, three times and 2.5 times again for a slower machine.
 
-| Bench | Corner of the measurement | CPU per run | Runs in CI | CPU-minutes in CI |
-|---|---|---|---|---|
-| mismatch | slow, no mismatch | 122 s | 80 | 163 |
-| chip | typical | 388 s | 9 | 58 |
-| trim (model fit, search and macro) | typical, slow, fast | 576, 1042, 642 s | 3 | 38 |
-| compression | typical | 272 s | 3 | 14 |
-| trim_span | typical | 439 s | 1, and 2 for the bank B faults | 22 |
-| logic (model fit and testbenches) | typical | 208 s | 1, and 1 for the lock fault | 7 |
-| tbus_select | typical | 73 s | 3 | 4 |
-| startup | typical | 43 s | 3 | 2 |
-| flow | none | 101 s | 1 | 2 |
-| test_bus, noise, if_loop | typical | 8, 3, 2 s | 3 each, if_loop again for its fault | 1 |
-| lo_core.toml, whole run | three corners | 70 s | 1 | 1 |
+| Bench | CPU per run (corner) | Wall per run in CI, mean and longest | Runs in CI | Minutes in CI | Limit |
+|---|---|---|---|---|---|
+| mismatch, with production trim | 95 s (slow, mean of 80) | 99 s, 160 s | 80 | 131 | 30 min |
+| chip | 243 s (slow) | 209 s, 261 s | 9 | 31 | 35 min |
+| trim (model fit, search and macro) | 379, 479, 402 s (typical, slow, fast) | 352 s, 382 s | 3 | 18 | 60 min |
+| noise | 129 to 258 s (typical to fast) | 212 s, 283 s | 3 | 11 | 40 min |
+| trim_span | 298 s (typical) | 274 s | 1, and 2 for the bank B faults | 14 | 40 min |
+| compression | 148 s (slow) | 113 s, 122 s | 3 | 6 | 20 min |
+| logic (model fit and testbenches) | 207 s | 157 s | 1, and 1 for the lock fault | 5 | 30 min |
+| tbus_select | 61 s (slow) | 54 s, 61 s | 3 | 3 | 20 min |
+| startup | 44 s (slow) | 40 s, 42 s | 3 | 2 | 20 min |
+| flow | 167 s | 92 s | 1 | 2 | 30 min |
+| ports | 31 s (slow) | 28 s, 33 s | 3 | 1 | 5 min |
+| if_match | about 1 s | 1 s | 80 | 1 | 10 min |
+| test_bus, if_loop | 12, 3 s | 8, 1 s | 3 each, if_loop again for its fault | under 1 | signoff's default, 2 min |
+| lo_core.toml, whole run | 15 s a corner | 12 s for its spec check | 1 | under 1 | signoff's default |
 
 The project needs these tools on the path: `signoff`, `ngspice`, `xschem`,
 `magic`, `netgen`, `klayout`, `iverilog`, `vvp`, `yosys` and `openroad`, with
