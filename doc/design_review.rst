@@ -178,7 +178,7 @@ the shortest run that shows it, as the table gives.
        ibias early).
 
 4. Runs of the LO path, first cut
-================================
+=================================
 
 The lo_path bench drives the LO pin through 50 ohm and a DC block into
 quadgen, balun_dac, both baluns and both quads, with every code at its mid

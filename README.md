@@ -207,4 +207,4 @@ The sources are laid out as follows.
 | `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression, model, noise-method and trim-picker cases |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Datasheet with its plots, design review table, crossings, design failure notes, layout plot |
+| `doc/` | Datasheet with its plots, design review table, crossings, code sweep, design failure notes, layout plot |
