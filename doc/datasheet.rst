@@ -608,7 +608,8 @@ signoff/pending, and CI prints them. They are the following.
   is an estimate, because ngspice has no periodic noise analysis. A
   stretch row gates nothing.
 - The CPU time of CI is over its budget. The clean-clone run of commit
-  2a308cb took 225 CPU-minutes and 2064 s on 8 cores, against the 150 that
+  2a308cb took 225 CPU-minutes and 2064 s on 8 cores, and that of b310f4d
+  242 CPU-minutes and 2199 s, against the 150 that
   keep CI within 120 minutes on two cores. The 80 mismatch runs, each with
   its production trim, take about 131 of them.
 - The check that image rejection does not move when the IF window opens

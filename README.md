@@ -147,7 +147,9 @@ The make targets below cover the work.
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
 the machine's core count. The CI run of section 2 took 2064 s of wall time
-and 225 CPU-minutes on 8 cores and exited 0. That is over the 150
+and 225 CPU-minutes on 8 cores and exited 0, and the clean-clone run of
+commit b310f4d (documents and limits only after 2a308cb) took 2199 s and
+242 CPU-minutes with the same values and both configurations SIGNOFF PASS. That is over the 150
 CPU-minutes that keep CI within 120 minutes on a 2-core machine, and over
 the 200 that would keep it within 100 minutes, and the item stands in
 `signoff/pending` with its attempts. The production trim doubles the
@@ -155,7 +157,7 @@ mismatch bench's records, and the mismatch bench takes more than half of
 the CPU time.
 
 Each bench's cost is given below. The wall time of a run is taken from the
-file times of its run folder in the CI run of section 2, where eight runs
+file times of its run folders in the CI runs of 2a308cb and b310f4d, where eight runs
 shared the 8 cores, and the CPU time of one run from `/usr/bin/time` on
 `signoff sim` at that corner, on the same 8-core machine with two to seven
 other runs. Each single-thread run's CPU time was within a few percent of
@@ -165,13 +167,13 @@ seen, three times and 2.5 times again for a slower machine.
 
 | Bench | CPU per run (corner) | Wall per run in CI, mean and longest | Runs in CI | Minutes in CI | Limit |
 |---|---|---|---|---|---|
-| mismatch, with production trim | 95 s (slow, mean of 80) | 99 s, 160 s | 80 | 131 | 30 min |
-| chip | 243 s (slow) | 209 s, 261 s | 9 | 31 | 35 min |
-| trim (model fit, search and macro) | 379, 479, 402 s (typical, slow, fast) | 352 s, 382 s | 3 | 18 | 60 min |
-| noise | 129 to 258 s (typical to fast) | 212 s, 283 s | 3 | 11 | 40 min |
-| trim_span | 298 s (typical) | 274 s | 1, and 2 for the bank B faults | 14 | 40 min |
-| compression | 148 s (slow) | 113 s, 122 s | 3 | 6 | 20 min |
-| logic (model fit and testbenches) | 207 s | 157 s | 1, and 1 for the lock fault | 5 | 30 min |
+| mismatch, with production trim | 95 s (slow, mean of 80) | 99 s, 164 s | 80 | 131 to 140 | 30 min |
+| chip | 243 s (slow) | 209 s, 291 s | 9 | 31 to 35 | 40 min |
+| trim (model fit, search and macro) | 379, 479, 402 s (typical, slow, fast) | 352 s, 439 s | 3 | 18 to 20 | 60 min |
+| noise | 129 to 258 s (typical to fast) | 212 s, 284 s | 3 | 10 to 11 | 40 min |
+| trim_span | 298 s (typical) | 274 s, 283 s | 1, and 2 for the bank B faults | 14 | 40 min |
+| compression | 148 s (slow) | 113 s, 149 s | 3 | 6 to 7 | 20 min |
+| logic (model fit and testbenches) | 207 s | 157 s, 173 s | 1, and 1 for the lock fault | 5 to 6 | 30 min |
 | tbus_select | 61 s (slow) | 54 s, 61 s | 3 | 3 | 20 min |
 | startup | 44 s (slow) | 40 s, 42 s | 3 | 2 | 20 min |
 | flow | 167 s | 92 s | 1 | 2 | 30 min |
