@@ -47,7 +47,7 @@ run: netlists probes irr model extract
 	signoff sim signoff/iroise_quad.toml chip --corner typical
 
 signoff: netlists probes irr model layout extract
-	signoff run signoff/lo_core.toml
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run signoff/iroise_quad.toml
 
 check: all test signoff
