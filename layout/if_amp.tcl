@@ -9,7 +9,7 @@
 # of a pair the mirror image of the other. Nets run as Metal3 tracks in the
 # channel between two rows, reached by Metal4 drops; three nets link the
 # channels on Metal5. vdd (Metal2) and vss (Metal1) spines run down both
-# edges, with the sense and stage-one resistors outside them.
+# edges, with the sense and common-mode return resistors outside them.
 set track_um         1.0
 set gap_um           2.2
 set x_vdd            39.8
@@ -23,10 +23,10 @@ set x_pin            36.0
 # ratio is set by identical units; the pair sums to 30.42 um against the
 # schematic's 30.68 um bar, the same resistance with one more pair of heads.
 set unit_l           15.21
-# Sense and stage-one resistors folded into two bars with heads at one end,
+# Sense and return resistors folded into two bars with heads at one end,
 # each pair equal in resistance to the schematic's single bar.
 set sense_l          38.65
-set load_l           28.92
+set return_l         28.92
 
 # ------------------------------------------------------------------------------
 # Shared procedures and kit cells
@@ -214,8 +214,8 @@ foreach s {-1 1} side {p n} other {n p} mirror {0 1} {
         drop $drain [strip_x mn$name 1] $y_d c2
     }
 }
-rail vdd [expr {$y_p + 4.59}]
-rail vss [expr {$y_n - 3.09}]
+rail vdd [expr {$y_p + $::dev(mpin_p,ring)}]
+rail vss [expr {$y_n - $::dev(mnin_p,ring)}]
 
 # input and feedback bars, interdigitated; rfp1 and rfp2 make RFP
 set y_r     [expr {$y_end - 0.8 - $unit_l/2 - 0.28}]
@@ -254,8 +254,8 @@ foreach s {-1 1} side {a b} mirror {0 1} cm {m9 m10} c {c1 c2} vg {cms vcm} {
     tie_ring m13$side
 }
 
-# rings of the w = 5 um nmos, joined above the row and dropped in the gaps
-set y_ring  [expr {$y_1 + 3.09}]
+# rings of the 5 um nmos, joined above the row and dropped in the gaps
+set y_ring  [expr {$y_1 + $::dev(m1a,ring)}]
 set x_ring  [expr {$x_m9 + 2.69 + $gap_um/2}]
 rect metal1 [expr {-$x_ring - 0.25}] [expr {$y_ring - 0.08}] [expr {$x_ring + 0.25}] [expr {$y_ring + 0.08}]
 foreach s {-1 1} {
@@ -330,15 +330,15 @@ link ctail $x_ctail_link c4 c6
 link ncm   $x_ncm_link c4 c6
 
 # ------------------------------------------------------------------------------
-# Sense and stage-one resistors outside the spines
+# Sense and return resistors outside the spines
 # ------------------------------------------------------------------------------
-# Sense pairs hang above the cms track with heads at the bottom, stage-one
-# pairs below c4 with heads at the top; each pair is joined at its far end.
+# Sense pairs hang above c3 with heads at the bottom, return pairs below c4
+# with heads at the top; each pair is joined at its far end.
 lassign $x_column x_inner x_outer
 set y_head  [expr {[track_y xp c3] + 1.2}]
 set y_rs    [expr {$y_head + $sense_l/2 + 0.28}]
-set y_load  [expr {[track_y cmx c4] - 1.2}]
-set y_rc    [expr {$y_load - $load_l/2 - 0.28}]
+set y_return [expr {[track_y cmx c4] - 1.2}]
+set y_rc    [expr {$y_return - $return_l/2 - 0.28}]
 foreach s {-1 1} side {p n} {
     set x1 [expr {$s*$x_inner}]
     set x2 [expr {$s*$x_outer}]
@@ -347,10 +347,10 @@ foreach s {-1 1} side {p n} {
     drop fb$side $x1 $y_head c3
     drop cms $x2 $y_head c3
     hwire metal2 $::res(rs${side}1,top) $x1 $x2
-    res rc${side}1 $x1 $y_rc 0.5 $load_l
-    res rc${side}2 $x2 $y_rc 0.5 $load_l
-    drop s1$side $x1 $y_load c4
-    drop cmx $x2 $y_load c4
+    res rc${side}1 $x1 $y_rc 0.5 $return_l
+    res rc${side}2 $x2 $y_rc 0.5 $return_l
+    drop s1$side $x1 $y_return c4
+    drop cmx $x2 $y_return c4
     hwire metal2 $::res(rc${side}1,bottom) $x1 $x2
     foreach y [list $y_rs $y_rc] {
         rect metal1 [expr {$x1 + $s*0.8}] [expr {$y - 0.2}] [expr {$x2 - $s*0.8}] [expr {$y + 0.2}]
