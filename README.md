@@ -11,8 +11,9 @@ image rejection of at least 30 dB after production trim, in both bands and
 over corners.
 
 The LO core (network, varactor banks, balun DAC, both baluns and both quads)
-is drawn by one Magic script and simulated from its extraction in every bench
-that places it. The other cells are simulated from their schematics. A
+and the IF amplifier are each drawn by one Magic script and simulated from
+their extractions in every bench that places them. The other cells are
+simulated from their schematics. A
 real-number SystemVerilog model, fitted at each corner from short block
 runs, carries the 16 by 16 trim map of each band, and its trim search picks
 the codes at which the trim bench simulates the whole macro on transistors.
@@ -123,6 +124,46 @@ noise figure is an estimate from `.noise` with the quad bases held at 16
 instants of the corner's measured LO, because ngspice has no periodic noise
 analysis (datasheet section 3.2).
 
+### 2.1 Drawn IF amplifier
+
+The IF amplifier is drawn by `layout/if_amp.tcl` and signed off alone by
+`signoff run signoff/if_amp.toml`, which ended SIGNOFF PASS on 2026-12-24
+with no DRC error, an LVS match, a cell area of 9690 um2 and 739 fF of
+extracted wiring capacitance. Its input pair is an ABBA row, its input and
+feedback resistors are six interdigitated unit bars (each feedback resistor
+two in series), and every other pair is mirrored about the cell's axis.
+signoff/iroise_quad.toml now simulates its extraction wherever it is placed.
+
+The table compares the rows that the extraction moves, from `signoff sim
+signoff/iroise_quad.toml` runs of 2026-12-24 with if_amp from its schematic
+(with the estimated wire loads) and from its extraction. The phase margins
+are given for the differential and the common-mode loop, each the worse of
+the two swap states, which differ by 0.02 deg at most.
+
+| Row | Bench, corner | Schematic | Extracted |
+|---|---|---|---|
+| Loop phase margin, differential / common mode | if_loop, typical | 66.37 / 71.65 deg | 66.75 / 70.05 deg |
+| Loop phase margin, differential / common mode | if_loop, slow | 70.72 / 74.80 deg | 71.35 / 72.96 deg |
+| Loop phase margin, differential / common mode | if_loop, fast | 61.89 / 69.10 deg | 61.96 / 67.70 deg |
+| Differential loop unity-gain frequency | if_loop, typical | 221.1 MHz | 228.5 MHz |
+| Closed-loop gain at 20 MHz | if_loop, typical | 5.42 dB | 5.42 dB |
+| Image rejection left by the IF amplifiers' mismatch, 40 samples | if_match, slow, -20 and 85 C | 41.96 dB | 42.54 dB |
+| Conversion gain, 2.4 / 5.2 GHz, LO 0 dBm | chip, typical, core extracted | 17.58 / 17.54 dB | 17.59 / 17.55 dB |
+| Conversion gain, 2.4 / 5.2 GHz, LO -3 dBm | chip, typical, core extracted | 17.52 / 17.42 dB | 17.53 / 17.42 dB |
+| Image rejection at the mid code, 2.4 / 5.2 GHz | chip, typical, core extracted | 58.60 / 49.55 dB | 58.64 / 50.14 dB |
+| Supply current | chip, typical, core extracted | 11.38 mA | 11.38 mA |
+| CPU time of the whole bench (three LO levels) | chip, typical | 711 s, 644 s | 755 s, 685 s |
+
+The CPU times are from `/usr/bin/time` on two pairs of runs, each pair back
+to back on the shared 8-core machine. The extracted amplifier took about
+6 % more in both pairs, less than the 10 % between the two runs of either
+netlist. ngspice's own counts barely move: the 5.2 GHz transient of the chip
+deck at typical, LO 0 dBm, took 19520 time points and 70520 iterations with
+the extracted amplifier against 70596 with the schematic, and 15.6 s of
+matrix factoring against 14.8 s. Two side-by-side runs of that deck took 260
+and 247 CPU seconds with the extraction against 242 and 253 with the
+schematic. The CPU time of CI is still open in `signoff/pending`.
+
 ## 3. Use
 
 The make targets below cover the work.
@@ -130,9 +171,9 @@ The make targets below cover the work.
 | Command | What it does |
 |---|---|
 | `make run` | Netlists the schematics, draws and extracts lo_core, then simulates the whole macro at the typical corner and prints conversion gain and image rejection in both bands |
-| `make layout` | Draws lo_core with `layout/lo_core.tcl` into build/layout/lo_core.gds and writes its LVS netlist |
-| `make extract` | Extracts lo_core with Magic and merges its MOS fingers into build/layout/lo_core.reduced.spice |
-| `make layout-png` | Redraws doc/lo_core_layout.png from the GDS |
+| `make layout` | Draws each cell that has a script under `layout/` (lo_core, if_amp) into build/layout/CELL.gds and writes its LVS netlist |
+| `make extract` | Extracts each drawn cell with Magic and merges its MOS fingers into build/layout/CELL.reduced.spice |
+| `make layout-png` | Redraws doc/CELL_layout.png of each drawn cell from its GDS |
 | `make crossings` | Runs the block benches, and lo_path, at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
 | `make model` | Builds the model's trim search (build/model/trim_search.vvp), which the trim bench calls |
 | `make logic`, `make flow` | Compiles the controller's testbenches; runs the stock OpenROAD flow on the controller and prints its violations and slack |
@@ -198,7 +239,7 @@ The sources are laid out as follows.
 |---|---|
 | `xschem/` | Leaf cells: quadgen, lo_balun, balun_dac, quad, micromixer, if_amp, bias, level_shifter, test_bus |
 | `spice/` | lo_core, rx_front (with rx_core) and iroise_quad levels, inductor model |
-| `layout/` | `lo_core.tcl`, the Magic script of the drawn core, and the GDS post step that adds EXTBlock |
+| `layout/` | `lo_core.tcl` and `if_amp.tcl`, the Magic scripts of the drawn cells, their shared procedures in `draw.tcl`, and the GDS post step that adds EXTBlock |
 | `benches/` | ngspice decks, one a bench, and the crossing corners |
 | `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression, front run at the mid code |
 | `benches/trim_steps.*` | Step-table and code-sweep benches and the generated step table of the production trim |
