@@ -66,6 +66,7 @@ xqq   epq enq lo_s vb_lo vdd quad_load
 * ------------------------------------------------------------------------------
 * One point a band
 * ------------------------------------------------------------------------------
+* The worst band is kept in the const plot, which destroy all leaves alone.
 let worst = 1e3
 foreach fr 2.4e9 5.2e9
   set band = _5g2
