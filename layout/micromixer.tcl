@@ -62,23 +62,24 @@ proc base {x y s} {
     rect metal1 [expr {$x - 0.25}] [expr {$y - $s*1.01}] [expr {$x + 0.25}] [expr {$y - $s*($::row_gap/2 + 0.25)}]
 }
 
-# Two output buses that swap tracks on the axis, so that the left net (near
-# track on the left) and the right net (near track on the right) have equal
-# lengths on each track. The right net bridges on Metal2.
-proc crossed_buses {y s x_left x_right x_left_end x_right_end} {
+# Two output buses that swap tracks on the axis, so that each net has equal
+# lengths on the near and the far track. One net jogs on Metal3 and the other
+# bridges on Metal2; m = -1 mirrors the crossing, so that the two rows bridge
+# opposite halves and the I and Q pairs carry equal loads.
+proc crossed_buses {y s m x_edge x_tap} {
     set near [expr {$y + $s*$::tap_near}]
     set far  [expr {$y + $s*$::tap_far}]
-    set e    $::cross_um
+    set e    [expr {$m*$::cross_um}]
     set w    $::bus_um
-    hwire metal3 $near $x_left 0 $w
+    hwire metal3 $near [expr {-$m*$x_edge}] 0 $w
     vwire metal3 0 $near $far $w
-    hwire metal3 $far 0 $x_right_end $w
-    hwire metal3 $far $x_left_end -$e $w
-    via 2 3 -$e $far
-    hwire metal2 $far -$e $e
+    hwire metal3 $far 0 [expr {$m*$x_tap}] $w
+    hwire metal3 $far [expr {-$m*$x_tap}] [expr {-$e}] $w
+    via 2 3 [expr {-$e}] $far
+    hwire metal2 $far [expr {-$e}] $e
     vwire metal2 $e $far $near
     via 2 3 $e $near
-    hwire metal3 $near $e $x_right $w
+    hwire metal3 $near $e [expr {$m*$x_edge}] $w
 }
 
 # ------------------------------------------------------------------------------
@@ -108,7 +109,6 @@ set y_ring_bottom [expr {$y_res - $re_l/2 - 1.52 - 1.2}]
 # ------------------------------------------------------------------------------
 # Q4 (to oip) collector up, Q3 (to oin) flipped below it, so that both rows
 # share one vb_rf base bus.
-array unset taps
 foreach k {0 1 2 3 4 5 6 7} half $cb_pattern {
     set x [column_x $k]
     set n [llength [lsearch -all [lrange $cb_pattern 0 $k] $half]]
@@ -118,7 +118,6 @@ foreach k {0 1 2 3 4 5 6 7} half $cb_pattern {
         collector $x $y $s $bus
         base $x $y $s
     }
-    lappend taps($half) $x
 }
 hwire metal1 $y_cb [column_x 0] [column_x 7]
 
@@ -127,17 +126,17 @@ hwire metal2 $y_q4 [column_x 0] [column_x 7] 1.2
 hwire metal2 $y_q3 [column_x 0] [column_x 7] 1.2
 
 # outputs, I on the left and Q on the right
-set a_last [lindex [lsort -real $taps(a)] end]
-set b_first [lindex [lsort -real $taps(b)] 0]
-crossed_buses $y_q4 1 -$x_ring $x_ring $b_first $a_last
-crossed_buses $y_q3 -1 -$x_ring $x_ring $b_first $a_last
+set x_tap [column_x [lindex [lsearch -all $cb_pattern a] end]]
+crossed_buses $y_q4 1 1 $x_ring $x_tap
+crossed_buses $y_q3 -1 -1 $x_ring $x_tap
 
 # ------------------------------------------------------------------------------
 # Diode and common-emitter array
 # ------------------------------------------------------------------------------
 # Row A collector up and row B flipped, both on one rf_int base bus. Q1
-# collectors take the near bus (rf_int), Q2 collectors the far bus (c2). Each
-# emitter reaches its e1 or e2 line on Metal3 across the row centre.
+# collectors take the near bus (rf_int), Q2 collectors the far bus (c2), and
+# both buses span the row, so that the output buses above see them alike.
+# Each emitter reaches its e1 or e2 line on Metal3 across the row centre.
 foreach row {a b} y [list $y_a $y_b] s {1 -1} pattern [list $array_top $array_bottom] {
     set xs(1) {}
     set xs(2) {}
@@ -153,10 +152,8 @@ foreach row {a b} y [list $y_a $y_b] s {1 -1} pattern [list $array_top $array_bo
     }
     hwire metal3 [expr {$y + 0.45*$s}] -$x_end [lindex $xs(1) end] 0.5
     hwire metal3 [expr {$y - 0.45*$s}] [lindex $xs(2) 0] $x_end 0.5
-    set ends [lsort -real [concat $xs(1) 0.0]]
-    hwire metal3 [expr {$y + $s*$tap_near}] [lindex $ends 0] [lindex $ends end] $bus_um
-    set ends [lsort -real [concat $xs(2) -$p $p]]
-    hwire metal3 [expr {$y + $s*$tap_far}] [lindex $ends 0] [lindex $ends end] $bus_um
+    hwire metal3 [expr {$y + $s*$tap_near}] [column_x 0] [column_x 7] $bus_um
+    hwire metal3 [expr {$y + $s*$tap_far}] [column_x 0] [column_x 7] $bus_um
     via 3 4 -$x_end [expr {$y + 0.45*$s}]
     via 3 4 $x_end [expr {$y - 0.45*$s}]
 }
@@ -174,14 +171,19 @@ set re_head [expr {$re_l/2 + 0.24}]
 # ------------------------------------------------------------------------------
 # Trunks
 # ------------------------------------------------------------------------------
-# rf_int on the axis: RS, both array rows, the base bus and the Q3 emitters
+# rf_int from RS to the array on the axis, and on to the Q3 emitters two
+# columns either side, so that it crosses the I and Q buses alike
 set y_rs_top [expr {$y_res + $rs_head}]
-vwire metal4 0 $y_rs_top $y_q3 $bus_um
+vwire metal4 0 $y_rs_top [expr {$y_b - $tap_near}] $bus_um
 via 2 4 0 $y_rs_top
 via 3 4 0 [expr {$y_b - $tap_near}]
-via 1 4 0 $y_base
-via 3 4 0 [expr {$y_a + $tap_near}]
-via 2 4 0 $y_q3
+foreach x [list [expr {-2*$p}] [expr {2*$p}]] {
+    vwire metal4 $x [expr {$y_b - $tap_near}] $y_q3 $bus_um
+    via 3 4 $x [expr {$y_b - $tap_near}]
+    via 1 4 $x $y_base
+    via 3 4 $x [expr {$y_a + $tap_near}]
+    via 2 4 $x $y_q3
+}
 
 # c2 on both sides of the axis: the array's far buses and the Q4 emitters
 foreach x [list -$p $p] {
@@ -201,11 +203,13 @@ foreach x [list -$x_end $x_end] {
 # ------------------------------------------------------------------------------
 # Decoupling capacitor
 # ------------------------------------------------------------------------------
-# vb_rf on the top plate and down the axis to the base bus
+# vb_rf from the top plate to the base bus either side of the axis
 device cdec cap_cmim 0 $y_cap w $cdec_um l $cdec_um
-vwire metal6 0 $y_cap $y_cb 2.0
-via5 0 $y_cb
-via 1 5 0 $y_cb
+foreach x [list [expr {-$p/2}] [expr {$p/2}]] {
+    vwire metal6 $x $y_cap $y_cb 2.0
+    via5 $x $y_cb
+    via 1 5 $x $y_cb
+}
 set x_plate [expr {$cdec_um/2 + 0.1}]
 foreach s {-1 1} {
     via 4 5 [expr {$s*$x_plate}] $y_cap
@@ -259,7 +263,7 @@ pin vss   metal1 0 $y_ring_bottom
 rect metal3 -1.0 [expr {$y_ring_top - 0.5}] 1.0 [expr {$y_ring_top + 0.5}]
 label vdd c metal3
 
-pin rf_int metal4 0 [expr {$y_a - 0.5*$row_gap + 1.5}]
+pin rf_int metal4 [expr {2*$p}] [expr {$y_a - 0.5*$row_gap + 1.5}]
 pin c2     metal4 $p [expr {$y_a - 0.5*$row_gap + 1.5}]
 pin e1     metal4 -$x_end [expr {$y_b - 1.5}]
 pin e2     metal4 $x_end [expr {$y_b - 1.5}]
