@@ -2,7 +2,8 @@ Iroise-Quad chip bench: whole macro, one transient per band
 * ------------------------------------------------------------------------------
 * chip.sp  Whole-macro conversion gain, image rejection and current
 * ------------------------------------------------------------------------------
-* lo_core is simulated from its extraction, the other cells from schematics.
+* lo_core and micromixer are simulated from their extractions, the other cells
+* from schematics.
 
 .param lo_dbm    = 0
 .param rf_dbm    = -40

@@ -2,7 +2,8 @@ Iroise-Quad compression bench: whole macro at 2.4 GHz, -40 and -20 dBm
 * ------------------------------------------------------------------------------
 * compression.sp  Gain change from small signal to -20 dBm
 * ------------------------------------------------------------------------------
-* lo_core is simulated from its extraction, the other cells from schematics.
+* lo_core and micromixer are simulated from their extractions, the other cells
+* from schematics.
 
 .param lo_dbm    = 0
 .param rf_dbm    = -40

@@ -2,10 +2,11 @@ Iroise-Quad port bench: LO and RF input impedance and return loss
 * ------------------------------------------------------------------------------
 * ports.sp  LO and RF input impedance at varactor codes 0, 8 and 15
 * ------------------------------------------------------------------------------
-* Whole macro, lo_core from its extraction. Small-signal AC at the operating
-* point with the LO off: an AC current is fed into one pin while the other
-* sits on its 50 ohm source, and the current taken by the pin's own source
-* path (v(blk)/50) is subtracted, so the impedance is the macro's alone.
+* Whole macro, lo_core and micromixer from their extractions. Small-signal AC
+* at the operating point with the LO off: an AC current is fed into one pin
+* while the other sits on its 50 ohm source, and the current taken by the
+* pin's own source path (v(blk)/50) is subtracted, so the impedance is the
+* macro's alone.
 .param lo_dbm    = 0
 .param rf_dbm    = -40
 .param f_lo      = 2.4e9

@@ -2,7 +2,8 @@ Iroise-Quad test-bus select bench: each rail onto a precharged tester cable
 * ------------------------------------------------------------------------------
 * tbus_select.sp  Vce and rail upset when a rail meets a 50 pF cable
 * ------------------------------------------------------------------------------
-* lo_core is simulated from its extraction, the other cells from schematics.
+* lo_core and micromixer are simulated from their extractions, the other cells
+* from schematics.
 
 * The select bits step at 0.5 ns while the pin's 50 pF sits at 0 V or vdd.
 * LO and RF are off, so the quads are at their idle bias.

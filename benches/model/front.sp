@@ -2,7 +2,8 @@ Iroise-Quad model run: front through the RF stage at the mid code
 * ------------------------------------------------------------------------------
 * front.sp  IF records at the quad outputs for the model's I/Q offset
 * ------------------------------------------------------------------------------
-* lo_core is simulated from its extraction, the other cells from schematics.
+* lo_core and micromixer are simulated from their extractions, the other cells
+* from schematics.
 * rec_2g4.txt and rec_5g2.txt hold the differential I and Q quad outputs and
 * the RF pin, one IF period each.
 
