@@ -26,8 +26,8 @@ crosses the Q amplifier's inputs in the 5.2 GHz band, and Q lags I at the
 outputs for RF above the LO in both bands.
 
 The LO core (network, varactor banks, balun DAC, both baluns and both quads)
-is drawn, and every bench that places the whole core simulates its
-extraction. L1 and L2 are lumped models with a Q of 10 and are not drawn. A
+and the micromixer are drawn, and every bench that places them simulates
+their extractions. L1 and L2 are lumped models with a Q of 10 and are not drawn. A
 test controller on the 1.2 V supply holds the codes of both bands, the band
 bit and the test-bus select, written through a three-wire test port.
 
@@ -553,6 +553,9 @@ model agreement row of section 3.
 7. Layout
 =========
 
+7.1 LO core
+-----------
+
 The LO core is drawn by one Magic script (layout/lo_core.tcl) and holds C1,
 C2, the terminations, both varactor banks, both baluns, the balun DAC and
 both quads with their loads. The I half lies left of the core's axis and the
@@ -586,13 +589,65 @@ Quadrature error, 5.2 GHz              -7 to +7°    -0.36 / -1.37 / 0.76° (typ
 The DRC run leaves out the antenna and density rules. The inductors L1 and
 L2 are not drawn, and the extraction holds capacitance only.
 
+7.2 RF stage
+------------
+
+The micromixer is drawn by one Magic script (layout/micromixer.tcl) in a
+cell of 60.7 by 80.4 µm. Its 32 npn13G2 are the kit's Nx=1 cell at a pitch
+of 7.1 µm, in four rows of eight. The common-base rows lie at the top, Q4
+(to oip) above Q3 (to oin), which is flipped so that both rows share one
+vb_rf base bus. In each row the I half (Q3A, Q4A) and the Q half (Q3B, Q4B)
+take the columns a b b a b a a b, which are mirror images of each other and
+have a common centroid on the axis. The two output buses of a row swap
+tracks on the axis, so each output has two taps on the near track and two
+on the far one. The two rows cross in opposite senses, so the I and the Q
+pair each carry one Metal2 bridge. The I outputs leave on the left edge and
+the Q outputs on the right edge at the same heights, and rf_int and c2 feed
+the common-base emitters at points mirrored about the axis.
+
+Q1 and Q2 are eight units each in the two rows below, laid out as
+1 2 2 1 2 1 1 2 and its complement, flipped. Every column holds one unit of
+each, so both devices share their centroid and their mix of orientations.
+R1 and R2 lie at the ends of the array as mirror images, RS lies on the axis
+below it with rf_in at the bottom edge, and CDEC lies at the top. A Metal1
+substrate ring carries vss and ties every guard ring and the bottom plate of
+CDEC. The inner nets rf_int, c2, e1 and e2 are labelled.
+
+.. figure:: micromixer_layout.png
+   :width: 60%
+
+   Drawn micromixer (build/layout/micromixer.gds).
+
+The table gives the figures of ``signoff run signoff/micromixer.toml``,
+which ended SIGNOFF PASS. The return loss, the transconductance (differential
+output current of one half over the pin voltage) and the I/Q imbalance come
+from the micromixer bench, small signal with the LO off and each output on a
+quad's emitter pair, on the extracted cell.
+
+==========================================  ===========  ==========================================
+Figure                                      Limit        Value (typical, slow, fast)
+==========================================  ===========  ==========================================
+Area                                                     4878 µm²
+DRC errors                                  0            0
+LVS                                         match        match, 36 devices and 8 ports
+Extracted wiring capacitance                             137 fF
+RF input return loss, 2.4 GHz               at least 10  26.94 / 22.96 / 34.21 dB
+RF input return loss, 5.2 GHz               at least 10  26.16 / 22.69 / 30.76 dB
+Transconductance of each half, 5.2 GHz                   9.06 / 8.57 / 9.60 mS
+I/Q gain and phase imbalance, 5.2 GHz                    0.0005 dB and -0.004 / -0.005 / -0.003°
+==========================================  ===========  ==========================================
+
+The return-loss row is the macro's RF input row, because rf_in reaches this
+cell alone. The DRC run leaves out the antenna and density rules, and the
+extraction holds capacitance only.
+
 8. Verification and open items
 ==============================
 
 The figures of section 3 come from ``signoff run`` on
 signoff/iroise_quad.toml, which CI runs on every change after building the
-netlists, the layout and its extraction, together with
-signoff/lo_core.toml. Each row is judged at the three corners of section 3
+netlists, the layouts and their extractions, together with
+signoff/lo_core.toml and signoff/micromixer.toml. Each row is judged at the three corners of section 3
 unless it names its own. The model sweeps of section 4 are outside CI and
 come from ``make model-sweep``. The crossings of process and supply beyond
 the three corners are recorded in "Iroise-Quad corner crossings".

@@ -11,8 +11,9 @@ image rejection of at least 30 dB after production trim, in both bands and
 over corners.
 
 The LO core (network, varactor banks, balun DAC, both baluns and both quads)
-is drawn by one Magic script and simulated from its extraction in every bench
-that places it. The other cells are simulated from their schematics. A
+and the micromixer are each drawn by one Magic script and simulated from
+their extractions in every bench that places them. The other cells are
+simulated from their schematics. A
 real-number SystemVerilog model, fitted at each corner from short block
 runs, carries the 16 by 16 trim map of each band, and its trim search picks
 the codes at which the trim bench simulates the whole macro on transistors.
@@ -88,6 +89,43 @@ row at each corner.
 | LO core: DRC errors, LVS | 0, match | 0, match | lo_core.toml |
 | LO core: area | | 120750 um2 | lo_core.toml |
 
+The micromixer has since been drawn (datasheet section 7.2), and every bench
+that places it now simulates its extraction. Its own configuration,
+signoff/micromixer.toml, ends SIGNOFF PASS with no DRC error, an LVS match
+(36 devices, 8 ports), an area of 4878 µm² and a worst RF return loss of
+22.69 dB against the 10 dB limit (micromixer bench, slow, 5.2 GHz,
+extracted). The macro figures above come from its schematic. The runs below
+repeat them on the schematic, where Q1 and Q2 are now eight Nx=1 units each,
+and on the extraction, with lo_core extracted in both. At typical the
+schematic with the split Q1 and Q2 gives the table's 58.60 and 49.55 dB of
+image rejection and 17.58 and 17.54 dB of conversion gain. On the micromixer
+bench the split lowered the worst RF return loss from 22.97 to 22.88 dB and
+the transconductance by less than 0.1 % (slow, 5.2 GHz, schematics with
+their wire-load estimates), from the larger collector-substrate capacitance
+of eight small devices. Each unit draws its own area, so the sigma of the
+Q2/Q1 mirror ratio falls from 14 % to 5 % (computed from the kit's 10 %
+area sigma per device, not simulated).
+
+| Figure | Schematic | Extracted | Bench, corner |
+|---|---|---|---|
+| Conversion gain, 2.4 / 5.2 GHz, LO 0 dBm | 17.58 / 17.54 dB | 17.58 / 17.55 dB | chip, typical |
+| Image rejection at the mid code, 2.4 / 5.2 GHz, LO 0 dBm | 58.60 / 49.55 dB | 58.77 / 49.72 dB | chip, typical |
+| Image rejection at the mid code, 2.4 / 5.2 GHz, LO -3 dBm | 58.05 / 52.13 dB | 58.22 / 52.25 dB | chip, typical |
+| Image rejection at the mid code, 2.4 / 5.2 GHz, LO +3 dBm, RF -20 dBm | 59.09 / 47.42 dB | 59.25 / 47.58 dB | chip, typical |
+| Supply current, largest npn13G2 Vce at LO +3 dBm | 11.38 mA, 1.252 V | 11.38 mA, 1.252 V | chip, typical |
+| RF input return loss, 2.4 / 5.2 GHz | 24.34 / 24.17 dB | 24.27 / 23.91 dB | ports, slow |
+| Image rejection at the mid code, then after trim, 2.4 / 5.2 GHz, no mismatch | 37.36 / 38.26, then 41.91 / 71.83 dB | 37.30 / 38.34, then 42.02 / 72.86 dB | mismatch, slow, --samples 0 |
+| CPU time of one chip run at typical | 233 to 267 s | 226 to 256 s | chip, typical, /usr/bin/time |
+
+Two mismatch samples at slow, at -20 and 85 C, met every row on both
+netlists (after trim at least 38.01 dB on the schematic and 38.62 dB on the
+extraction). Their draws differ between the two, because the extraction
+numbers the micromixer's devices in another order. The CPU times come from
+sets of two and three runs on the 8-core machine while other runs shared it,
+and they spread by more than the extraction moves them, so CI is not
+expected to grow. The mismatch bench took 121 s on the schematic and 125 s
+on the extraction (--samples 0).
+
 The trim bench fits the model from block runs at its own corner (LO-only
 runs of the front over a 3 by 3 code grid and at LO -3 and +3 dBm, a quad
 law, the IF amplifiers in AC, the RF stage at two levels and one front run
@@ -130,9 +168,9 @@ The make targets below cover the work.
 | Command | What it does |
 |---|---|
 | `make run` | Netlists the schematics, draws and extracts lo_core, then simulates the whole macro at the typical corner and prints conversion gain and image rejection in both bands |
-| `make layout` | Draws lo_core with `layout/lo_core.tcl` into build/layout/lo_core.gds and writes its LVS netlist |
-| `make extract` | Extracts lo_core with Magic and merges its MOS fingers into build/layout/lo_core.reduced.spice |
-| `make layout-png` | Redraws doc/lo_core_layout.png from the GDS |
+| `make layout` | Draws every cell that has a script under layout/ (lo_core, micromixer) into build/layout/CELL.gds and writes its LVS netlist |
+| `make extract` | Extracts the drawn cells with Magic and merges their MOS fingers into build/layout/CELL.reduced.spice |
+| `make layout-png` | Redraws doc/CELL_layout.png of each drawn cell from its GDS |
 | `make crossings` | Runs the block benches, and lo_path, at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
 | `make model` | Builds the model's trim search (build/model/trim_search.vvp), which the trim bench calls |
 | `make logic`, `make flow` | Compiles the controller's testbenches; runs the stock OpenROAD flow on the controller and prints its violations and slack |
@@ -142,7 +180,7 @@ The make targets below cover the work.
 | `make trim-steps` | Measures every code of both DACs at the slow corner, both temperature ends, and rewrites the production trim's step table benches/trim_steps.slow.txt (outside CI, about 13 minutes on 4 cores) |
 | `make code-sweep` | Runs every code of both DACs at typical with the LO at the quads and rewrites doc/code_sweep.rst (outside CI) |
 | `make trim-plot` | Redraws doc/production_trim_slow.png from a mismatch run (`TRIM_RUN`, default the folder of `signoff sim ... mismatch`; needs matplotlib) |
-| `make check` | Everything CI does: netlists, layout, extraction, the model, the tests of irr, compression, model, controller, noise method and trim picker (`make test`), `signoff run signoff/lo_core.toml` and `signoff run signoff/iroise_quad.toml` |
+| `make check` | Everything CI does: netlists, layout, extraction, the model, the tests of irr, compression, model, controller, noise method and trim picker (`make test`), `signoff run` on the configuration of each drawn cell (signoff/lo_core.toml, signoff/micromixer.toml) and on signoff/iroise_quad.toml |
 
 `.ci/run` calls `make check`, prints `signoff/pending`, and prints its wall
 time, its CPU time (user and system of every child, from bash's `times`) and
@@ -181,6 +219,7 @@ seen, three times and 2.5 times again for a slower machine.
 | if_match | about 1 s | 1 s | 80 | 1 | 10 min |
 | test_bus, if_loop | 12, 3 s | 8, 1 s | 3 each, if_loop again for its fault | under 1 | signoff's default, 2 min |
 | lo_core.toml, whole run | 15 s a corner | 12 s for its spec check | 1 | under 1 | signoff's default |
+| micromixer.toml, whole run | 19 s for all three corners, mostly DRC | not yet run in CI | 1 | under 1 | signoff's default |
 
 The project needs these tools on the path: `signoff`, `ngspice`, `xschem`,
 `magic`, `netgen`, `klayout`, `iverilog`, `vvp`, `yosys` and `openroad`, with
@@ -198,8 +237,9 @@ The sources are laid out as follows.
 |---|---|
 | `xschem/` | Leaf cells: quadgen, lo_balun, balun_dac, quad, micromixer, if_amp, bias, level_shifter, test_bus |
 | `spice/` | lo_core, rx_front (with rx_core) and iroise_quad levels, inductor model |
-| `layout/` | `lo_core.tcl`, the Magic script of the drawn core, and the GDS post step that adds EXTBlock |
+| `layout/` | `lo_core.tcl` and `micromixer.tcl`, the Magic scripts of the drawn cells, `draw.tcl`, their shared procedures, and the GDS post step that adds EXTBlock |
 | `benches/` | ngspice decks, one a bench, and the crossing corners |
+| `benches/cells/` | Bench of the micromixer's own sign-off |
 | `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression, front run at the mid code |
 | `benches/trim_steps.*` | Step-table and code-sweep benches and the generated step table of the production trim |
 | `model/` | Real-number model (package, testbench module) and the trim search |
@@ -209,4 +249,4 @@ The sources are laid out as follows.
 | `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression, model, noise-method and trim-picker cases |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Datasheet with its plots, design review table, crossings, code sweep, design failure notes, layout plot |
+| `doc/` | Datasheet with its plots, design review table, crossings, code sweep, design failure notes, layout plots |
