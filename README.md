@@ -92,7 +92,7 @@ row at each corner.
 The micromixer has since been drawn (datasheet section 7.2), and every bench
 that places it now simulates its extraction. Its own configuration,
 signoff/micromixer.toml, ends SIGNOFF PASS with no DRC error, an LVS match
-(36 devices, 8 ports), an area of 4878 µm² and a worst RF return loss of
+(36 devices, 8 ports), an area of 4878 um2 and a worst RF return loss of
 22.69 dB against the 10 dB limit (micromixer bench, slow, 5.2 GHz,
 extracted). The macro figures above come from its schematic. The runs below
 repeat them on the schematic, where Q1 and Q2 are now eight Nx=1 units each,
