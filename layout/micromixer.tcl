@@ -240,7 +240,8 @@ vwire metal1 $x_ring $y_ring_bottom $y_ring_top $rail_um
 foreach x [list -$x_end $x_end] {
     rect metal1 [expr {$x - 1.0}] $y_ring_bottom [expr {$x + 1.0}] [expr {$y_res - $re_head + 0.1}]
 }
-foreach x {-4.56 4.56} {
+set x_guard [expr {$rs_w/2 + 0.56}]
+foreach x [list -$x_guard $x_guard] {
     vwire metal1 $x $y_ring_bottom $y_res 0.3
 }
 
@@ -252,7 +253,7 @@ vwire metal3 0 $y_rs_bottom [expr {$y_ring_bottom - $rail_um/2}] 1.0
 # ------------------------------------------------------------------------------
 # Ports and inner nets
 # ------------------------------------------------------------------------------
-foreach row {q4 q3} y [list $y_q4 $y_q3] s {1 -1} name {oip oin} {
+foreach y [list $y_q4 $y_q3] s {1 -1} name {oip oin} {
     set y_near [expr {$y + $s*$tap_near}]
     pin ${name}_i metal3 -$x_ring $y_near
     pin ${name}_q metal3 $x_ring $y_near
@@ -260,6 +261,7 @@ foreach row {q4 q3} y [list $y_q4 $y_q3] s {1 -1} name {oip oin} {
 pin rf_in metal3 0 [expr {$y_ring_bottom - $rail_um/2 + 0.2}]
 pin vb_rf metal6 0 $y_cap
 pin vss   metal1 0 $y_ring_bottom
+# No device here uses vdd. Its pad only keeps the port for the top cell.
 rect metal3 -1.0 [expr {$y_ring_top - 0.5}] 1.0 [expr {$y_ring_top + 0.5}]
 label vdd c metal3
 
