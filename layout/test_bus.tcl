@@ -8,14 +8,16 @@ source [file join [file dirname [info script]] draw.tcl]
 # ------------------------------------------------------------------------------
 # Seven slices stand side by side, one a select code. In each, five columns
 # hold a PMOS over an NMOS: the three NAND inputs, the enable inverter and the
-# transmission gate. The PMOS row hangs from the vdd rail, the NMOS row stands
-# on the vss rail, and the slice's 100 kohm series resistor hangs below it.
+# transmission gate. The PMOS row hangs from the vdd rail and the NMOS row
+# stands on the vss rail. The seven 100 kohm series resistors lie under the
+# rows, one straight segment each along the whole cell.
 # Nets that join a PMOS and the NMOS under it run straight through the
 # channel on Metal2; the others rise to a Metal3 track.
 set column_gap   1.6
 set slice_gap    2.4
 set y_nmos      -20.19
-set series_l     12.8
+set series_l     192.0
+set series_pitch 2.5
 set channel      {nand s0 s0b s1 s1b s2 s2b tbus m en}
 
 new_cell test_bus
@@ -141,34 +143,51 @@ for {set code 1} {$code <= 7} {incr code} {
         incr i
     }
 
-    # series resistor: fifteen segments chained head to head, n at the foot
-    # of the first and m at the head of the last
-    set y_head [expr {$y_nmos - 1.3 - 0.05 - 0.75}]
-    set y_c [expr {$y_head - 0.24 - $series_l/2}]
-    set y_foot [expr {$y_c - $series_l/2 - 0.24}]
-    device rs$code rppd $x_resistor $y_c w 0.5 l $series_l bar 0 nx 15
-    for {set s 0} {$s < 14} {incr s} {
-        set x1 [expr {$x_resistor + ($s - 7)*0.98}]
-        set y [expr {$s % 2 ? $y_foot : $y_head}]
-        rect metal2 [expr {$x1 - 0.18}] [expr {$y - 0.185}] [expr {$x1 + 1.16}] [expr {$y + 0.185}]
-    }
-    set x_n [expr {$x_resistor - 6.86}]
-    vwire metal2 $x_n $y_foot [expr {$y_foot - 1.5}] 0.3
-    pin n$code metal2 $x_n [expr {$y_foot - 1.5}]
-    set x_m [expr {$x_resistor + 6.86}]
-    via 2 4 $x_m $y_head
-    vwire metal4 $x_m $y_head $track_y($m)
-    via 3 4 $x_m $track_y($m)
-    lappend track_x($m) $x_m
+    set x_series($code) [expr {$x_resistor + 6.86}]
     pin $en metal3 [lindex [lsort -real $track_x($en)] 0] $track_y($en)
 }
 set x_right [expr {$x - $slice_gap}]
 
 # ------------------------------------------------------------------------------
+# Series resistors
+# ------------------------------------------------------------------------------
+# One segment each keeps the extraction as light as the schematic, which the
+# whole-macro benches simulate. n leaves at the left head, and m runs back
+# on Metal3 over its own resistor to its slice, where it rises on Metal4.
+set x_c [expr {max($x_right/2, $series_l/2 + 1.5)}]
+set head [expr {$series_l/2 + 0.24}]
+set ring [expr {$series_l/2 + 0.99}]
+set y_r [expr {$y_nmos - 1.3 + 0.03 - 0.89}]
+for {set code 1} {$code <= 7} {incr code} {
+    device rs$code rppd $x_c $y_r w 0.5 l $series_l bar 0
+    reorient rs$code $x_c $y_r 90
+    set x_n [expr {$x_c - $head}]
+    hwire metal2 $y_r $x_n [expr {$x_c - $ring - 0.8}] 0.3
+    pin n$code metal2 [expr {$x_c - $ring - 0.8}] $y_r
+    set x_m [expr {$x_c + $head}]
+    via 2 3 $x_m $y_r
+    hwire metal3 $y_r $x_series($code) $x_m
+    via 3 4 $x_series($code) $y_r
+    vwire metal4 $x_series($code) $y_r $track_y(m$code)
+    via 3 4 $x_series($code) $track_y(m$code)
+    lappend track_x(m$code) $x_series($code)
+    set y_bottom $y_r
+    set y_r [expr {$y_r - $series_pitch}]
+}
+
+# rings joined at both ends and up to the vss rail
+foreach side {-1 1} {
+    set x [expr {$x_c + $side*$ring}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y_bottom - 0.89}] [expr {$x + 0.15}] [expr {$y_nmos - 0.3}]
+}
+
+# ------------------------------------------------------------------------------
 # Rails and ports
 # ------------------------------------------------------------------------------
+set x_low [expr {min(0.5, $x_c - $ring - 0.15)}]
+set x_high [expr {max($x_right, $x_c + $ring + 0.15)}]
 rect metal1 0.5 0.3 $x_right 1.3
-rect metal1 0.5 [expr {$y_nmos - 1.3}] $x_right [expr {$y_nmos - 0.3}]
+rect metal1 $x_low [expr {$y_nmos - 1.3}] $x_high [expr {$y_nmos - 0.3}]
 
 foreach net {s0 s0b s1 s1b s2 s2b tbus} {
     lappend track_x($net) 0.5
