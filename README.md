@@ -10,9 +10,11 @@ fully differential IF amplifiers drive the outputs. Its main figure is an
 image rejection of at least 30 dB after production trim, in both bands and
 over corners.
 
-The LO core (network, varactor banks, balun DAC, both baluns and both quads)
-is drawn by one Magic script and simulated from its extraction in every bench
-that places it. The other cells are simulated from their schematics. A
+The LO core (network, varactor banks, balun DAC, both baluns and both quads),
+the bias cell, the level shifter and the test bus are drawn, each by one
+Magic script, and simulated from their extractions in every bench that
+places them. The micromixer and the IF amplifiers are simulated from their
+schematics. A
 real-number SystemVerilog model, fitted at each corner from short block
 runs, carries the 16 by 16 trim map of each band, and its trim search picks
 the codes at which the trim bench simulates the whole macro on transistors.
@@ -115,6 +117,64 @@ in that bench carries its mismatch draw. No sample came near the yield
 row's 22 dB edge (25.41 dB worst), so the varactor code moved by one step
 at most.
 
+### 2.1 Bias cell, level shifter and test bus
+
+These three cells are drawn by `layout/bias.tcl`, `layout/level_shifter.tcl`
+and `layout/test_bus.tcl`, signed off alone by signoff/bias.toml,
+signoff/level_shifter.toml and signoff/test_bus.toml, and placed as
+extractions in signoff/iroise_quad.toml. The figures of this section come
+from runs of 2026-12-24 on the shared 8-core machine and were not yet made
+by CI. The figures of the table above were made with the three cells from
+their schematics.
+
+The bias mirror is drawn in common centroid. Its 38 PMOS units stand in two
+rows with row B the point image of row A, and the 20 units of MN0 and MN1
+form a checkerboard. The three 300 kohm holds are chained from ten straight
+segments each, and the decoupling capacitors lie over the resistor bank and
+the rail diodes. Every configuration ended SIGNOFF PASS with zero DRC
+errors and an LVS match. The cell rows and areas are given below, each the
+worst over the three corners.
+
+| Cell | Row | Limit | Extracted | Schematic | Bench, corner | Area |
+|---|---|---|---|---|---|---|
+| bias | Error of the idac, iif_i and iif_q legs against 1, 0.2 and 0.2 times ibias, into copies of their macro diodes | at most 10 % | 3.73 % | 3.73 % | bias_legs, fast | 13374 um2 |
+| level_shifter | Delay to within 10 % of vss and vdd, both edges, vdd_dig 1.08 V, vdd 3.3 V, band-bit load | at most 20 ns | 9.11 ns | 8.48 ns | shift, slow | 1014 um2 |
+| test_bus | Reading error at a 10 Mohm meter, codes 1 to 7 and the open pin at code 0 | at most 50 mV | 28.59 mV | 28.59 mV | tbus_reading, fast | 7734 um2 |
+
+The whole-macro benches were run with the three cells extracted (`signoff
+sim signoff/iroise_quad.toml BENCH --corner C`) and compared with the same
+benches on their schematics. The table gives the figures.
+
+| Figure | Limit | Schematic cells | Extracted cells | Bench, corner |
+|---|---|---|---|---|
+| Test-bus gates on at select code 0 | 0 | 0 | 0 | test_bus, every corner |
+| Test-bus reading error, worst code (no row) | | 27.89 / 28.46 / 28.59 mV | 27.89 / 28.46 / 28.59 mV | test_bus, slow / typical / fast |
+| Leakage of the open gates at code 0 (no row) | | 0.153 nA | 0.171 nA | test_bus, fast |
+| Settling after the supply ramp | at most 10 us | 1.004 us | 1.005 us | startup, slow |
+| Largest npn13G2 Vce during power-up | at most 1.5 V | 1.213 / 1.425 V | 1.213 / 1.426 V | startup, slow / fast |
+| Largest npn13G2 Vce, bias rail switched onto a 50 pF cable | at most 1.5 V | 1.397 V | 1.397 V | tbus_select, fast |
+| Largest rail upset on the cable (no row) | | 350.1 mV | 349.8 mV | tbus_select, fast |
+| Supply current at 3.0 V | at most 21 mA | 11.38 mA | 11.38 mA | chip, typical |
+| Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm | at most 1.5 V | 1.252 V | 1.251 V | chip, typical |
+| Conversion gain, 2.4 / 5.2 GHz, LO -3 dBm | at least 10 dB | 17.52 / 17.42 dB | 17.52 / 17.42 dB | chip, typical |
+| Image rejection at the mid code, 2.4 / 5.2 GHz | at least 22 dB | 58.60 / 49.55 dB | 56.55 / 49.86 dB | chip, typical |
+
+The extracted cells cost CPU time in every whole-macro bench, mostly
+through the test bus's 502 wiring capacitors. The table gives the CPU time
+(user and system, `/usr/bin/time -v`) of runs made in pairs, one of each
+netlist side by side, on the shared machine. A count of instructions under
+Valgrind over the first 1.5 us of the startup bench (fast) gave 15.52
+million a time step with the schematic cells and 16.44 million with the
+extracted ones, of which 0.77 million vanish when the test bus's
+capacitors are left out. The item stands in `signoff/pending` under the
+CPU time of CI (doc/failures/test_bus_extraction_cost.rst).
+
+| Bench, corner | Schematic cells | Extracted cells | Change |
+|---|---|---|---|
+| chip, typical (LO -3, 0 and +3 dBm) | 690.6 s | 758.2 s | +9.8 % |
+| tbus_select, fast | 85.2 s | 87.1 s | +2.2 % |
+| startup, fast, two pairs | 53.1 and 60.9 s | 67.6 and 64.5 s | +27 and +6 % |
+
 Items that are missed stand in `signoff/pending` with their reason, and CI
 prints that list: the noise-figure stretch row, the CPU time of CI, the
 window-shift check of the IF records at the mid and trim codes, and the
@@ -130,9 +190,9 @@ The make targets below cover the work.
 | Command | What it does |
 |---|---|
 | `make run` | Netlists the schematics, draws and extracts lo_core, then simulates the whole macro at the typical corner and prints conversion gain and image rejection in both bands |
-| `make layout` | Draws lo_core with `layout/lo_core.tcl` into build/layout/lo_core.gds and writes its LVS netlist |
-| `make extract` | Extracts lo_core with Magic and merges its MOS fingers into build/layout/lo_core.reduced.spice |
-| `make layout-png` | Redraws doc/lo_core_layout.png from the GDS |
+| `make layout` | Draws every cell of `layout/` (lo_core, bias, level_shifter, test_bus) into build/layout/CELL.gds and writes its LVS netlist |
+| `make extract` | Extracts each drawn cell with Magic and merges its MOS fingers into build/layout/CELL.reduced.spice |
+| `make layout-png` | Redraws doc/CELL_layout.png of each drawn cell from its GDS |
 | `make crossings` | Runs the block benches, and lo_path, at the process and supply crossings of `benches/crossings.toml` (outside CI, results in doc/crossings.rst) |
 | `make model` | Builds the model's trim search (build/model/trim_search.vvp), which the trim bench calls |
 | `make logic`, `make flow` | Compiles the controller's testbenches; runs the stock OpenROAD flow on the controller and prints its violations and slack |
@@ -198,8 +258,9 @@ The sources are laid out as follows.
 |---|---|
 | `xschem/` | Leaf cells: quadgen, lo_balun, balun_dac, quad, micromixer, if_amp, bias, level_shifter, test_bus |
 | `spice/` | lo_core, rx_front (with rx_core) and iroise_quad levels, inductor model |
-| `layout/` | `lo_core.tcl`, the Magic script of the drawn core, and the GDS post step that adds EXTBlock |
+| `layout/` | Magic scripts of the drawn cells (lo_core, bias, level_shifter, test_bus), their shared procedures in `draw.tcl`, and the GDS post step that adds EXTBlock |
 | `benches/` | ngspice decks, one a bench, and the crossing corners |
+| `benches/cells/` | Benches of the drawn leaf cells' own rows: bias legs, level-shifter delay, test-bus reading |
 | `benches/model/` | Block runs of the model fit: LO-only code grid and LO power, LO-frequency sweep, quad law, IF amplifiers in AC, RF-stage compression, front run at the mid code |
 | `benches/trim_steps.*` | Step-table and code-sweep benches and the generated step table of the production trim |
 | `model/` | Real-number model (package, testbench module) and the trim search |
@@ -208,5 +269,5 @@ The sources are laid out as follows.
 | `tools/` | irr command-line build, bench post steps, model fit, trim, logic and model-sweep bench commands, production-trim picker and step-table generator, noise post step, npn13G2 probe list, MOS finger merge, layout and datasheet plots, datasheet tables |
 | `tb/`, `tests/cases/` | irr_pkg and controller testbenches, irr, compression, model, noise-method and trim-picker cases |
 | `tests/faults/` | Planted faults, each a patch applied to a copy |
-| `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Datasheet with its plots, design review table, crossings, code sweep, design failure notes, layout plot |
+| `signoff/` | Sign-off configurations (the macro, and each drawn cell alone), locked limits and the pending list |
+| `doc/` | Datasheet with its plots, design review table, crossings, code sweep, design failure notes, layout plots |
