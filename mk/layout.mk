@@ -52,12 +52,25 @@ build/layout/%.spice: build/xschem/%.spice
 # ------------------------------------------------------------------------------
 # Extraction for simulation
 # ------------------------------------------------------------------------------
-# Magic writes every MOS finger as a device of its own, which simulates about
-# six times slower than the schematic; the fingers are merged back into one
-# device a schematic instance, with their junctions summed.
-build/layout/%.reduced.spice: build/layout/%.gds build/layout/%.spice signoff/%.toml tools/reduce_mos.py
+# Magic writes every MOS finger and every resistor segment as a device of its
+# own, which simulates several times slower than the schematic. The fingers
+# are merged back into one device a schematic instance, with their junctions
+# summed, and the segments into the schematic's resistors.
+#
+# In the leaf cells each floating resistor body is eliminated and couplings
+# under 0.1 fF go to vss, which keeps every net's capacitance and takes about
+# 40 % of the capacitors out of every whole-macro bench. lo_core keeps its
+# capacitors as extracted, because its quadrature rows, the trim model and
+# the production trim's step table were measured on them.
+KEEP_CAPS := lo_core
+
+build/layout/%.reduced.spice: build/layout/%.gds build/layout/%.spice signoff/%.toml \
+                              tools/reduce_mos.py tools/merge_series.py tools/ground_caps.py
 	signoff extract signoff/$*.toml $* -D extracted=
-	$(PYTHON) tools/reduce_mos.py build/extracted/$*.spice $@
+	$(PYTHON) tools/reduce_mos.py build/extracted/$*.spice build/extracted/$*.fingers.spice
+	$(PYTHON) tools/merge_series.py build/extracted/$*.fingers.spice build/extracted/$*.merged.spice
+	$(if $(filter $*,$(KEEP_CAPS)),cp build/extracted/$*.merged.spice $@,\
+	  $(PYTHON) tools/ground_caps.py build/extracted/$*.merged.spice vss $@)
 
 # ------------------------------------------------------------------------------
 # Plots
@@ -80,3 +93,13 @@ signoff-cells: layout extract
 
 signoff-lo-core: build/layout/lo_core.gds build/layout/lo_core.spice build/layout/lo_core.reduced.spice
 	signoff run signoff/lo_core.toml
+
+# ------------------------------------------------------------------------------
+# Cases of the series-resistor merge
+# ------------------------------------------------------------------------------
+.PHONY: test-merge-series
+
+test: test-merge-series
+
+test-merge-series:
+	$(PYTHON) tests/cases/merge_series/run_cases.py

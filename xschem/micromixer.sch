@@ -21,93 +21,23 @@ C {lab_pin.sym} -100 -130 0 0 {name=l1 lab=rf_in}
 C {lab_pin.sym} -100 -70 0 0 {name=l2 lab=rf_int}
 T {26 ohm, wide for low contact spread} -80 -120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} -1200 0 0 0 {name=Q1_1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -1180 -30 0 0 {name=l201 lab=rf_int}
-C {lab_pin.sym} -1220 0 0 0 {name=l202 lab=rf_int}
-C {lab_pin.sym} -1180 30 0 0 {name=l203 lab=e1}
-C {lab_pin.sym} -1180 0 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -1050 0 0 0 {name=Q1_2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -1030 -30 0 0 {name=l205 lab=rf_int}
-C {lab_pin.sym} -1070 0 0 0 {name=l206 lab=rf_int}
-C {lab_pin.sym} -1030 30 0 0 {name=l207 lab=e1}
-C {lab_pin.sym} -1030 0 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -900 0 0 0 {name=Q1_3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -880 -30 0 0 {name=l209 lab=rf_int}
-C {lab_pin.sym} -920 0 0 0 {name=l210 lab=rf_int}
-C {lab_pin.sym} -880 30 0 0 {name=l211 lab=e1}
-C {lab_pin.sym} -880 0 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -750 0 0 0 {name=Q1_4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -730 -30 0 0 {name=l213 lab=rf_int}
-C {lab_pin.sym} -770 0 0 0 {name=l214 lab=rf_int}
-C {lab_pin.sym} -730 30 0 0 {name=l215 lab=e1}
-C {lab_pin.sym} -730 0 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 0 0 0 {name=Q1_5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -580 -30 0 0 {name=l217 lab=rf_int}
-C {lab_pin.sym} -620 0 0 0 {name=l218 lab=rf_int}
-C {lab_pin.sym} -580 30 0 0 {name=l219 lab=e1}
-C {lab_pin.sym} -580 0 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -450 0 0 0 {name=Q1_6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -430 -30 0 0 {name=l221 lab=rf_int}
-C {lab_pin.sym} -470 0 0 0 {name=l222 lab=rf_int}
-C {lab_pin.sym} -430 30 0 0 {name=l223 lab=e1}
-C {lab_pin.sym} -430 0 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -300 0 0 0 {name=Q1_7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -280 -30 0 0 {name=l225 lab=rf_int}
-C {lab_pin.sym} -320 0 0 0 {name=l226 lab=rf_int}
-C {lab_pin.sym} -280 30 0 0 {name=l227 lab=e1}
-C {lab_pin.sym} -280 0 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -150 0 0 0 {name=Q1_8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -130 -30 0 0 {name=l229 lab=rf_int}
-C {lab_pin.sym} -170 0 0 0 {name=l230 lab=rf_int}
-C {lab_pin.sym} -130 30 0 0 {name=l231 lab=e1}
-C {lab_pin.sym} -130 0 0 0 {name=l232 lab=vss}
-T {Q1 as eight Nx=1 units (Q1_1 to Q1_8), 0.1 mA each as in the bias replica. The kit's drawn npn13G2 is one Nx=1 device, and eight units with their own area draws hold the Q2/Q1 mirror ratio to a 5% sigma, where one Nx=8 device a side gives 14%.} -1200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=rf_int}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=rf_int}
+C {lab_pin.sym} 20 30 0 0 {name=l5 lab=e1}
+C {lab_pin.sym} 20 0 0 0 {name=l6 lab=vss}
+T {Nx=8, 0.1 mA per finger as in the bias replica. Drawn as eight Nx=1 units in a common centroid with Q2, which lvs matches to this device. The extraction is merged back into it, because eight units would cost 63 equations more in every bench} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l7 lab=e1}
 C {lab_pin.sym} 0 130 0 0 {name=l8 lab=vss}
 T {62.5 ohm, 50 mV at 0.8 mA, replica has 8x} 20 90 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} -1200 700 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -1180 670 0 0 {name=l241 lab=c2}
-C {lab_pin.sym} -1220 700 0 0 {name=l242 lab=rf_int}
-C {lab_pin.sym} -1180 730 0 0 {name=l243 lab=e2}
-C {lab_pin.sym} -1180 700 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -1050 700 0 0 {name=Q2_2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -1030 670 0 0 {name=l245 lab=c2}
-C {lab_pin.sym} -1070 700 0 0 {name=l246 lab=rf_int}
-C {lab_pin.sym} -1030 730 0 0 {name=l247 lab=e2}
-C {lab_pin.sym} -1030 700 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -900 700 0 0 {name=Q2_3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -880 670 0 0 {name=l249 lab=c2}
-C {lab_pin.sym} -920 700 0 0 {name=l250 lab=rf_int}
-C {lab_pin.sym} -880 730 0 0 {name=l251 lab=e2}
-C {lab_pin.sym} -880 700 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -750 700 0 0 {name=Q2_4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -730 670 0 0 {name=l253 lab=c2}
-C {lab_pin.sym} -770 700 0 0 {name=l254 lab=rf_int}
-C {lab_pin.sym} -730 730 0 0 {name=l255 lab=e2}
-C {lab_pin.sym} -730 700 0 0 {name=l256 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -600 700 0 0 {name=Q2_5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -580 670 0 0 {name=l257 lab=c2}
-C {lab_pin.sym} -620 700 0 0 {name=l258 lab=rf_int}
-C {lab_pin.sym} -580 730 0 0 {name=l259 lab=e2}
-C {lab_pin.sym} -580 700 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -450 700 0 0 {name=Q2_6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -430 670 0 0 {name=l261 lab=c2}
-C {lab_pin.sym} -470 700 0 0 {name=l262 lab=rf_int}
-C {lab_pin.sym} -430 730 0 0 {name=l263 lab=e2}
-C {lab_pin.sym} -430 700 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -300 700 0 0 {name=Q2_7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -280 670 0 0 {name=l265 lab=c2}
-C {lab_pin.sym} -320 700 0 0 {name=l266 lab=rf_int}
-C {lab_pin.sym} -280 730 0 0 {name=l267 lab=e2}
-C {lab_pin.sym} -280 700 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -150 700 0 0 {name=Q2_8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -130 670 0 0 {name=l269 lab=c2}
-C {lab_pin.sym} -170 700 0 0 {name=l270 lab=rf_int}
-C {lab_pin.sym} -130 730 0 0 {name=l271 lab=e2}
-C {lab_pin.sym} -130 700 0 0 {name=l272 lab=vss}
-T {Q2 as eight Nx=1 units (Q2_1 to Q2_8), unit for unit the mirror of Q1, equal degeneration} -1200 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=c2}
+C {lab_pin.sym} 280 0 0 0 {name=l10 lab=rf_int}
+C {lab_pin.sym} 320 30 0 0 {name=l11 lab=e2}
+C {lab_pin.sym} 320 0 0 0 {name=l12 lab=vss}
+T {mirror of Q1, equal degeneration} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R2 w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 70 0 0 {name=l13 lab=e2}
 C {lab_pin.sym} 300 130 0 0 {name=l14 lab=vss}

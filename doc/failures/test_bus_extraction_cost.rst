@@ -29,10 +29,35 @@ test bus then adds no node beyond the schematic's but seven body nodes, its
 area grew from 6999 to 7734 um2, and its row holds at 28.59 mV
 (tbus_reading, fast, extracted).
 
-Still open: the 502 wiring capacitors of the test bus, most of them
-between the select tracks and the risers that cross them, keep the
-three extracted cells 6 % dearer a time step, 5 points of it from the
-test bus. The chip bench at typical took
-758.2 s against 690.6 s with the schematic cells, both run side by side.
-Shielding the tracks, or moving the select lines out of the channel that
-every riser crosses, has not been tried.
+The 502 wiring capacitors of the test bus, most of them between the select
+tracks and the risers that cross them, and those of the other drawn leaf
+cells still kept the macro dearer. With every leaf cell drawn, 2675
+capacitors and 3786 equations (against 617 and 3339 with the schematics)
+made one chip run at typical about 13 % dearer, and a mismatch sample
+about 6 %. Three reductions of the extraction, each checked below, brought
+both back:
+
+- the series segments of a long rppd are merged back into the schematic's
+  one resistor (tools/merge_series.py), which takes 207 equations out of
+  the bias cell and 104 out of the two IF amplifiers;
+- micromixer's Q1 and Q2 stay one Nx=8 device each in the schematic, which
+  lvs matches to the eight drawn units and which the extraction keeps as
+  one device;
+- in the leaf cells each floating resistor body is eliminated exactly and
+  couplings under 0.1 fF go to vss on both nets (tools/ground_caps.py),
+  which keeps every net's capacitance and leaves 1589 capacitors.
+
+The table gives instructions counted by Valgrind over the first 2 ns of
+each bench's own deck, so they hold the netlist's parsing and operating
+point too. Both netlists were made by ``signoff sim`` on 2026-12-24, the
+landed one from commit fea8a4c, where only lo_core was drawn.
+
+=========================================  ==========  ==========  =========
+Deck                                       fea8a4c     Drawn       Equations
+=========================================  ==========  ==========  =========
+chip, typical, LO 0 dBm                    30.63 G     30.75 G     3339
+mismatch, slow, no mismatch                9.39 G      9.06 G      1200
+=========================================  ==========  ==========  =========
+
+The cell rows moved by at most 0.15 deg with the reductions (if_amp loop
+phase margin 61.96 to 62.11 deg, fast).
