@@ -2,8 +2,8 @@ Iroise-Quad chip bench: whole macro, one transient per band
 * ------------------------------------------------------------------------------
 * chip.sp  Whole-macro conversion gain, image rejection and current
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 
 .param lo_dbm    = 0
 .param rf_dbm    = -40

@@ -2,8 +2,8 @@ Iroise-Quad code-sweep bench: LO at the quads over every code of both DACs
 * ------------------------------------------------------------------------------
 * code_sweep.sp  LO-only front runs over all 16 codes
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 * The RF source is silenced, so the quads switch on their DC emitter currents
 * from the micromixer. Each DAC is swept with the other at the mid code, and
 * each point is the complex LO fundamental, differential, at the I and Q quad

@@ -2,8 +2,8 @@ Iroise-Quad compression bench: whole macro at 2.4 GHz, -40 and -20 dBm
 * ------------------------------------------------------------------------------
 * compression.sp  Gain change from small signal to -20 dBm
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 
 .param lo_dbm    = 0
 .param rf_dbm    = -40

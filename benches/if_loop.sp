@@ -2,6 +2,7 @@ Iroise-Quad IF amplifier loop bench: differential and common-mode loop gain
 * ------------------------------------------------------------------------------
 * if_loop.sp  IF amplifier loop gain, phase margin and gain
 * ------------------------------------------------------------------------------
+* if_amp is simulated from its extraction.
 * Each loop is broken between an output and its fb pin by Tian's probe, a
 * zero-volt source and a current source at the output, so every node keeps
 * its loading. One AC run injects voltage and one current, and the two give

@@ -6,7 +6,8 @@ Iroise-Quad IF match bench: I and Q amplifiers on their quad loads at 20 MHz
 * amplifiers, both quads that load their inputs, and the bias cell. The same
 * differential current enters each quad's outputs, so the ratio of the two
 * amplifiers' outputs is the IF path's own I/Q mismatch, which the LO trim
-* must absorb along with the LO path's. Quads and bias are schematics.
+* must absorb along with the LO path's. The IF amplifiers and the bias cell
+* are simulated from their extractions, the quads from their schematic.
 
 .param band = 0
 

@@ -2,6 +2,7 @@ Iroise-Quad LO-core bench: quadrature of the drawn core at the mid code
 * ------------------------------------------------------------------------------
 * lo_core.sp  Drawn LO core, quadrature at the quad LO inputs
 * ------------------------------------------------------------------------------
+* lo_core is simulated from its extraction.
 
 .param lo_dbm = 0
 .param freq   = 2.4e9

@@ -2,8 +2,8 @@ Iroise-Quad mismatch bench: LO path, RF stage and quads, one sample a run
 * ------------------------------------------------------------------------------
 * mismatch.sp  Image rejection before and after production trim
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 * signoff's header loads the kit's mismatch libraries for MOS (lv and hv),
 * resistors, capacitors and HBTs, so every kit device of the bench carries
 * mismatch: the varactors, baluns, balun DAC and quads of lo_core, the

@@ -4,7 +4,8 @@ Iroise-Quad noise bench: double-sideband noise figure estimate, both bands
 * ------------------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so this is an estimate from .noise
 * with the quads frozen at LO phases and averaged, as the specification sets.
-* lo_core and micromixer are simulated from their extractions.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 *
 * An LO-only transient gives each quad base at 16 instants of one LO period,
 * and the RF tone at the LO frequency in cosine and sine phase gives the

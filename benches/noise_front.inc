@@ -2,8 +2,8 @@
 * noise_front.inc  Front and IF amplifiers for the noise bench
 * ------------------------------------------------------------------------------
 * The rx_core level with sense sources between the micromixer and the quad
-* emitters, lo_core and micromixer from their extractions, and both IF
-* amplifiers on the macro's output loads. sense_i and sense_q carry the
+* emitters, every drawn cell from its extraction, and both IF amplifiers on
+* the macro's output loads. sense_i and sense_q carry the
 * differential current into each quad's emitters. bpi, bni, bpq and bnq
 * reach the quad bases, and the IF pairs are the outputs.
 

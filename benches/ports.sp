@@ -2,7 +2,7 @@ Iroise-Quad port bench: LO and RF input impedance and return loss
 * ------------------------------------------------------------------------------
 * ports.sp  LO and RF input impedance at varactor codes 0, 8 and 15
 * ------------------------------------------------------------------------------
-* Whole macro, lo_core and micromixer from their extractions. Small-signal AC
+* Whole macro, every drawn cell from its extraction. Small-signal AC
 * at the operating point with the LO off: an AC current is fed into one pin
 * while the other sits on its 50 ohm source, and the current taken by the
 * pin's own source path (v(blk)/50) is subtracted, so the impedance is the

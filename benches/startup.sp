@@ -2,8 +2,8 @@ Iroise-Quad startup bench: supply ramp and bias-current order, LO off
 * ------------------------------------------------------------------------------
 * startup.sp  Power-up settling and Vce with ibias early, late and gone
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 
 * Three runs: ibias present as vdd ramps (settling time), ibias arriving 4 us
 * after vdd, and ibias removed 2 us before vdd falls. The LO and RF are off.

@@ -2,8 +2,8 @@ Iroise-Quad test-bus select bench: each rail onto a precharged tester cable
 * ------------------------------------------------------------------------------
 * tbus_select.sp  Vce and rail upset when a rail meets a 50 pF cable
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 
 * The select bits step at 0.5 ns while the pin's 50 pF sits at 0 V or vdd.
 * LO and RF are off, so the quads are at their idle bias.

@@ -2,6 +2,7 @@ Iroise-Quad test-bus bench: every select code, and every gate off at code 0
 * ------------------------------------------------------------------------------
 * test_bus.sp  Test-bus selection, isolation at code 0
 * ------------------------------------------------------------------------------
+* test_bus and the level shifters are simulated from their extractions.
 .param tsel_code = 0
 .param tbus_level = 0
 .param edge = 100p

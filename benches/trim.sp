@@ -3,8 +3,8 @@ Iroise-Quad trim bench: whole macro at the model's trim codes
 * trim.sp  Whole-macro image rejection and gain at the chosen codes
 * ------------------------------------------------------------------------------
 * tools/trim.py sets the four code lines to the codes that the model's trim
-* search picks at this corner. lo_core and micromixer are simulated from their
-* extractions, the other cells from schematics.
+* search picks at this corner. Every drawn cell is simulated from its
+* extraction.
 
 .param var_2g4   = 8
 .param bal_2g4   = 8

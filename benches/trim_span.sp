@@ -2,8 +2,8 @@ Iroise-Quad trim-span bench: quad outputs at the code-grid edges and mid code
 * ------------------------------------------------------------------------------
 * trim_span.sp  Phase and amplitude trim reach from mid code
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 
 .param lo_dbm    = 0
 .param rf_dbm    = -40

@@ -2,8 +2,8 @@ Iroise-Quad trim-step bench: quad outputs at every code of one DAC
 * ------------------------------------------------------------------------------
 * trim_steps.sp  IF records over one trim DAC, other at mid
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 * dac selects the swept DAC (0 varactor, 1 balun current), and the other DAC
 * stays at the mid code. The records match those of the mismatch bench.
 

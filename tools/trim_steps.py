@@ -194,7 +194,7 @@ def sweep_table(out, folder):
             "   benches/trim_steps.toml (make code-sweep). Do not edit.", "",
             "=======================", "Iroise-Quad code sweep", "=======================", "",
             "The code sweep runs the front with the RF source silenced at the typical corner (3.0 V, 27 C,",
-            "LO 0 dBm), with lo_core and micromixer extracted and the other cells from their schematics.", ""]
+            "LO 0 dBm), with every drawn cell extracted.", ""]
     summary = []
     for dac, title in (("var", "Varactor code, balun-current code at 8"), ("bal", "Balun-current code, varactor code at 8")):
         text += [f"{title}. Phase error in degrees and amplitude ratio (Q over I) in dB of the LO at the quad inputs.", "",

@@ -2,6 +2,7 @@ Iroise-Quad bias cell bench: mirror legs into their macro loads
 * ------------------------------------------------------------------------------
 * bias.sp  Mirror leg currents against ibias
 * ------------------------------------------------------------------------------
+* bias is simulated from its extraction.
 vdd    vdd   0      {vdd}
 bibias 0     ibsrc  i = {100u/300.15} * (temper + 273.15)
 vsib   ibsrc ibias  0

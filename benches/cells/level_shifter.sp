@@ -2,6 +2,7 @@ Iroise-Quad level shifter bench: output levels and delay
 * ------------------------------------------------------------------------------
 * level_shifter.sp  Delay to full output levels, both edges
 * ------------------------------------------------------------------------------
+* level_shifter is simulated from its extraction.
 .param edge = 100p
 
 vdd   vdd     0 {vdd}

@@ -2,6 +2,7 @@ Iroise-Quad micromixer bench: RF input match and transconductance
 * ------------------------------------------------------------------------------
 * micromixer.sp  RF return loss and output current, both bands
 * ------------------------------------------------------------------------------
+* micromixer is simulated from its extraction.
 * Small-signal AC at the operating point with the LO off. Each output feeds
 * the emitter pair of a quad whose bases sit at vb_lo, so the stage sees the
 * quads' emitter impedance at their DC level. An AC current is fed into

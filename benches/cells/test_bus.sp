@@ -2,6 +2,7 @@ Iroise-Quad test-bus cell bench: reading error at the tester's meter
 * ------------------------------------------------------------------------------
 * test_bus.sp  Meter reading at every select code, open at code 0
 * ------------------------------------------------------------------------------
+* test_bus is simulated from its extraction.
 .param tsel_code = 0
 .param tsl2 = {floor(tsel_code/4)}
 .param tsl1 = {floor(tsel_code/2) - 2*floor(tsel_code/4)}

@@ -2,8 +2,8 @@ Iroise-Quad model run: front through the RF stage at the mid code
 * ------------------------------------------------------------------------------
 * front.sp  IF records at the quad outputs for the model's I/Q offset
 * ------------------------------------------------------------------------------
-* lo_core and micromixer are simulated from their extractions, the other cells
-* from schematics.
+* Every drawn cell (lo_core, micromixer, if_amp, bias, level_shifter and
+* test_bus) is simulated from its extraction.
 * rec_2g4.txt and rec_5g2.txt hold the differential I and Q quad outputs and
 * the RF pin, one IF period each.
 

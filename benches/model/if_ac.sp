@@ -2,6 +2,8 @@ Iroise-Quad model run: IF amplifier transfer on its quad load
 * ------------------------------------------------------------------------------
 * if_ac.sp  IF amplifiers against the front's IF-amplifier input load
 * ------------------------------------------------------------------------------
+* The IF amplifiers and the bias cell are simulated from their extractions,
+* the quads from their schematic.
 * The same differential current enters three quads with a balanced LO: one
 * on the front runs' input load (4 kohm into a held virtual ground), one on
 * the I amplifier and one on the Q amplifier, each amplifier loaded as at

@@ -2,6 +2,7 @@ Iroise-Quad model run: LO at the quads over the code grid and LO power
 * ------------------------------------------------------------------------------
 * lo_grid.sp  LO-only front runs for the model fit
 * ------------------------------------------------------------------------------
+* Every drawn cell is simulated from its extraction.
 * The RF source is silenced, so the quads switch on their DC emitter currents
 * from the micromixer. Each "lo" line holds the complex LO fundamentals,
 * differential, at the I and Q quad bases.

@@ -2,6 +2,7 @@ Iroise-Quad model run: LO at the quads across each band at the mid code
 * ------------------------------------------------------------------------------
 * lo_sweep.sp  LO-only front runs against LO frequency
 * ------------------------------------------------------------------------------
+* Every drawn cell is simulated from its extraction.
 * As lo_grid.sp, at the mid code and LO 0 dBm. Each "sweep" line holds the
 * LO frequency, the band and the complex LO fundamentals at the I and Q quads.
 

@@ -2,6 +2,8 @@ Iroise-Quad model run: RF stage gain against input level
 * ------------------------------------------------------------------------------
 * mixer_compression.sp  Micromixer output current at two RF levels
 * ------------------------------------------------------------------------------
+* The micromixer and the bias cell are simulated from their extractions,
+* the quads from their schematic.
 * The micromixer feeds two quads with a balanced LO through zero-volt
 * sources, which read its four output currents. A "mix" line holds the RF
 * level, the pin voltage and the I and Q differential output currents, each

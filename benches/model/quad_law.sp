@@ -2,6 +2,8 @@ Iroise-Quad model run: quad conversion against LO amplitude
 * ------------------------------------------------------------------------------
 * quad_law.sp  One quad, sine LO, emitter current imbalance
 * ------------------------------------------------------------------------------
+* The bias cell is simulated from its extraction, the quad from its
+* schematic.
 * A static emitter imbalance comes out at the LO frequency scaled by the
 * fundamental of the switching function, the same factor that converts RF
 * to IF. The two signs of the imbalance are run and subtracted, which removes
