@@ -742,3 +742,95 @@ port and IF-match benches add about 13. The total misses both the 150
 CPU-minutes that keep CI within 120 minutes on two cores and the 200 that
 would keep it within 100 minutes. The production trim was kept, and the
 item stands in signoff/pending with its attempts.
+
+8. Findings on the drawn leaf cells
+===================================
+
+With every leaf cell but quad drawn (quad is drawn inside lo_core, and only
+the model's block runs place it alone), each cell was signed off alone and
+every bench moved onto the extractions. The findings are listed below with
+their failing case, severity, fix and the run that covers them. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test
+   * - DL1
+     - The extractions made every whole-macro bench dearer. With the five
+       leaf cells extracted as Magic writes them, the macro held 2675
+       wiring capacitors and 3786 equations against 617 and 3339 with
+       their schematics, and one chip run at typical took about 13 % more
+       CPU time, a mismatch sample about 6 %. Long rppd drawn as chained
+       segments brought the kit model's internal and thermal nodes once a
+       segment (207 equations in the bias cell, 104 in the two IF
+       amplifiers), every resistor body was left as a floating net with
+       its own capacitors, and the test bus alone brought 502 capacitors.
+       Drawing micromixer's Q1 and Q2 as eight Nx=1 units in the schematic
+       as well added 126 equations.
+     - serious
+     - Series segments are merged back into the schematic's resistor
+       (tools/merge_series.py). In the leaf cells each floating resistor
+       body is eliminated exactly and couplings under 1 fF are moved to
+       vss on both nets (tools/ground_caps.py), so every net keeps its
+       capacitance. lo_core keeps its capacitors as extracted. Q1 and Q2
+       stay one Nx=8 device each in the schematic, which lvs matches to
+       the eight drawn units (design failure note "CPU time of the macro
+       with the test bus drawn").
+     - First 8 ns of the chip deck at typical: 16.6 s of CPU time against
+       16.2 s with the schematic cells of commit fea8a4c and 19.1 s with
+       couplings under 0.1 fF grounded. Merge cases in ``make test``. CPU
+       time of the CI in section 8.2.
+   * - DL2
+     - The first micromixer routes skewed the Q output current 0.044 deg
+       behind the I current at 5.2 GHz and took 1 dB of image rejection
+       at the mid code.
+     - minor
+     - The two output rows cross in opposite senses, and rf_int and vb_rf
+       cross the I and Q buses alike (design failure note "I/Q skew from
+       the first micromixer output routes").
+     - micromixer bench: -0.003 to -0.005 deg of I/Q phase at 5.2 GHz over
+       the corners.
+   * - DL3
+     - The first drawn IF amplifier missed lvs, because integer division
+       in the script put the gate drops of every 5 um finger 0.5 um off
+       their bars. The first level shifter, bias cell and test bus met lvs
+       but missed the kit's metal rules next to the generator's smallest
+       devices, and the first micromixer pitch missed pSD.b.
+     - minor
+     - Fixed in the scripts (design failure notes "IF amplifier gate drops
+       off their gate bars", "Metal rules at the level shifter's smallest
+       devices", "pSD gap between npn13G2 units at 7 um pitch").
+     - signoff run of each cell's configuration: zero DRC errors and an
+       lvs match.
+   * - DL4
+     - The planted Miller-capacitor fault patched the schematic alone, so
+       once the IF amplifier was simulated from its extraction the fault
+       no longer reached the simulation.
+     - serious
+     - The patch makes the same slip in the schematic and the layout
+       script, so lvs still matches and the extracted amplifier carries
+       it. Its build redraws and re-extracts the cells.
+     - Fault miller_cap_wrong_node in signoff/iroise_quad.toml, caught by
+       if_phase_margin.
+
+8.1 What extraction moved
+-------------------------
+
+The table compares the rows of the last landing (commit fea8a4c, with
+lo_core extracted and the other cells from their schematics with estimated
+wire loads) with the figures of the CI run of section 8.2, where every
+drawn cell is simulated from its reduced extraction. Each figure is the
+worst over the corners that the row names.
+
+FIGURES_TABLE
+
+8.2 CI cost with every cell drawn
+---------------------------------
+
+CI_TEXT

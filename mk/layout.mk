@@ -58,8 +58,8 @@ build/layout/%.spice: build/xschem/%.spice
 # summed, and the segments into the schematic's resistors.
 #
 # In the leaf cells each floating resistor body is eliminated and couplings
-# under 0.1 fF go to vss, which keeps every net's capacitance and takes about
-# 40 % of the capacitors out of every whole-macro bench. lo_core keeps its
+# under 1 fF go to vss, which keeps every net's capacitance. The wiring
+# capacitors, not the devices, made the drawn leaf cells dearer to simulate. lo_core keeps its
 # capacitors as extracted, because its quadrature rows, the trim model and
 # the production trim's step table were measured on them.
 KEEP_CAPS := lo_core

@@ -10,16 +10,17 @@ net carries no current but through its capacitors, so it is eliminated
 exactly: each pair of its neighbours gets Ci*Cj/sum(C), and the neighbour's
 share to GROUND lands on that net's capacitor to GROUND.
 
-Each coupling capacitor under 0.1 fF that remains is then moved to GROUND on
-both of its nets, so every net keeps its total capacitance. A net's
-capacitors to GROUND are summed into one. Couplings of 0.1 fF or more stay
-as extracted, and so does every device line.
+Each coupling capacitor under 1 fF that remains is then moved to GROUND on
+both of its nets, so every net keeps its total capacitance. Such a coupling
+is over 30 kohm at 5.2 GHz and over 8 Mohm at the 20 MHz IF. A net's
+capacitors to GROUND are summed into one. Couplings of 1 fF or more stay as
+extracted, and so does every device line.
 """
 import re
 import sys
 from collections import defaultdict
 
-COUPLING_MIN_F = 0.1e-15
+COUPLING_MIN_F = 1e-15
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 

@@ -34,8 +34,10 @@ tracks and the risers that cross them, and those of the other drawn leaf
 cells still kept the macro dearer. With every leaf cell drawn, 2675
 capacitors and 3786 equations (against 617 and 3339 with the schematics)
 made one chip run at typical about 13 % dearer, and a mismatch sample
-about 6 %. Three reductions of the extraction, each checked below, brought
-both back:
+about 6 %. The capacitors, not the devices, set the cost: with every
+coupling of the leaf cells moved to ground, the chip deck ran as fast as
+with the schematic cells. Three reductions of the extraction brought the
+cost back:
 
 - the series segments of a long rppd are merged back into the schematic's
   one resistor (tools/merge_series.py), which takes 207 equations out of
@@ -44,20 +46,24 @@ both back:
   lvs matches to the eight drawn units and which the extraction keeps as
   one device;
 - in the leaf cells each floating resistor body is eliminated exactly and
-  couplings under 0.1 fF go to vss on both nets (tools/ground_caps.py),
-  which keeps every net's capacitance and leaves 1589 capacitors.
+  couplings under 1 fF go to vss on both nets (tools/ground_caps.py),
+  which keeps every net's capacitance. Such a coupling is over 30 kohm at
+  5.2 GHz. lo_core keeps its capacitors as extracted.
 
-The table gives instructions counted by Valgrind over the first 2 ns of
-each bench's own deck, so they hold the netlist's parsing and operating
-point too. Both netlists were made by ``signoff sim`` on 2026-12-24, the
-landed one from commit fea8a4c, where only lo_core was drawn.
+The table gives the CPU time of the first 8 ns of the chip deck at typical
+(user time, three runs each in turn on the otherwise idle 8-core machine,
+netlists made by ``signoff sim`` on 2026-12-24). The schematic cells are
+those of commit fea8a4c, where only lo_core was drawn.
 
-=========================================  ==========  ==========  =========
-Deck                                       fea8a4c     Drawn       Equations
-=========================================  ==========  ==========  =========
-chip, typical, LO 0 dBm                    30.63 G     30.75 G     3339
-mismatch, slow, no mismatch                9.39 G      9.06 G      1200
-=========================================  ==========  ==========  =========
+======================================================  ==========  ==========
+Leaf cells in the deck                                  Capacitors  CPU time
+======================================================  ==========  ==========
+Schematics with estimated wire loads (fea8a4c)          617         16.2 s
+Extracted, couplings under 0.1 fF grounded              1589        19.1 s
+Extracted, couplings under 1 fF grounded                1169        16.6 s
+Extracted, every coupling of the leaf cells grounded    856         16.3 s
+======================================================  ==========  ==========
 
-The cell rows moved by at most 0.15 deg with the reductions (if_amp loop
-phase margin 61.96 to 62.11 deg, fast).
+With the 1 fF rule the cell rows moved by at most 0.4 deg against the
+extraction as Magic writes it (if_amp loop phase margin 61.96 to 62.34 deg,
+fast) and the other cell rows by under 0.3 %.
