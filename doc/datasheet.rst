@@ -51,16 +51,21 @@ right, and the trim codes and bias enter from below.
 =======
 
 The macro has the pins below. lo_in sits at 0 V DC through L1 and the I
-termination. rf_in sits at about one Vbe and needs an off-chip DC block.
+termination. rf_in sits at about one Vbe and needs an off-chip DC block of
+100 pF, the block of every bench. The settling row of section 3 holds with
+that block and is not promised for a larger one, which charges through the
+50 ohm source for longer after power-up.
+The ibias voltages are the bias cell's operating point on the bias bench
+(signoff/bias.toml, bias cell extracted) at the corners of section 3.
 
 =============================  =========  ===================================  ==========================================
 Pin                            Direction  Level                                Function
 =============================  =========  ===================================  ==========================================
-vdd, vss                       supply     2.7 to 3.3 V, 0 V                    Analog supply and ground
+vdd, vss                       supply     2.7 to 3.3 V, 0 V                    Analog supply and ground; vdd must rise from 0 V over at least 1 µs (section 3)
 vdd_dig                        supply     1.2 V ±10%                           Test controller and level-shifter inputs
 lo_in                          input      0 dBm ±3 dB from a 50 ohm source     LO at 2.4 or 5.2 GHz, input impedance in section 3.1
 rf_in                          input      50 ohm, -20 dBm largest              RF, tested 20 MHz above the LO, input impedance in section 3.1
-ibias                          input      100 µA at 27 C, PTAT                 Bias current, sunk into a diode at about 0.9 V
+ibias                          input      100 µA at 27 C, PTAT                 Bias current, sunk into a diode at 1.05 V (typical), 1.07 V (slow), 1.04 V (fast)
 if_ip, if_in, if_qp, if_qn     output     common mode 1.35 V                   I and Q outputs, each pair loaded by 2 kohm across it and 1 pF from each pin to ground
 tbus                           analog     0 V to vdd                           Test bus, open at select code 0, after reset and with vdd_dig off
 t_clk, t_data, t_le            input      1.2 V CMOS, t_clk 50 MHz at most     Three-wire test port
@@ -79,6 +84,11 @@ picks at that corner (section 4.2), and the production-trim row uses the
 codes that the tester's procedure picks for each mismatch sample (section
 4.5). Image rejection is computed from the
 measured IF gain and phase imbalance.
+
+The power-up rows hold for vdd rising from 0 V over at least 1 µs, the
+startup bench's ramp, with the 100 pF RF DC block of section 2. A faster
+rise fails: at 100 ns an npn13G2 goes past 1.5 V at the fast corner. No
+bench of the project runs a rise faster than 1 µs.
 
 Every row is judged at the corners of the following table, each of which
 moves process, supply, temperature, passives and HBTs together.
@@ -99,9 +109,13 @@ The figures below come from the CI run of commit 2a308cb on 2026-12-23, which
 ended SIGNOFF PASS. Each is the worst of its row at that corner, against the
 limit of the specification. A dash marks a corner at which the row is not
 judged, and a stretch row gates nothing. In the source column, extracted core
-means transistors with the LO core simulated from its extraction and every
-other cell from its schematic, and schematic means transistors from the
-schematics alone.
+means transistors with the LO core simulated from its extraction, each
+multi-finger MOS merged into one device of ng fingers, and every other cell
+from its schematic, and schematic means transistors from the schematics alone.
+The 5.2 GHz network is centred on the varactors' series loss as the kit's hv
+PMOS card gives it for such a merged device. With every finger simulated as a
+device of its own, the 5.2 GHz quadrature reads 43 to 44 deg off (lo_core
+bench, design review section 6.2, "Cases met while drawing the core").
 
 ======================================================  =============  ====  =======  =====  =====  =====================
 Parameter                                               Limit          Unit  Typical  Slow   Fast   Source
@@ -120,10 +134,10 @@ Phase trim reach each way, 5.2 GHz                      at least 12    deg   17.
 Amplitude trim reach each way, 2.4 GHz                  at least 1.5   dB    1.84     -      -      extracted core
 Amplitude trim reach each way, 5.2 GHz                  at least 1.5   dB    1.70     -      -      extracted core
 Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm              at most 1.5    V     1.252    1.237  1.361  extracted core
-Largest npn13G2 Vce at power-up                         at most 1.5    V     1.286    1.213  1.425  extracted core
+Largest npn13G2 Vce at power-up, vdd rise 1 µs or more  at most 1.5    V     1.286    1.213  1.425  extracted core
 Image rejection at mid code, typical                    at least 22    dB    49.55    -      -      extracted core
 Image rejection at mid code                             at least 22    dB    49.55    37.43  34.58  extracted core
-Settling time after supply ramp                         at most 10     us    1.00     1.00   0.99   extracted core
+Settling time after supply ramp, 100 pF RF DC block     at most 10     us    1.00     1.00   0.99   extracted core
 Model conversion gain error                             at most 1      dB    0.05     0.04   0.06   model, extracted core
 Controller testbench failures                           at most 0            0        -      -      RTL and model
 Unknown controller outputs after reset                  at most 0            0        -      -      RTL and model

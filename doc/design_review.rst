@@ -511,9 +511,10 @@ Two cases came up on the drawn core that the review did not name.
      - Severity
      - Outcome
      - Run
-   * - Magic writes every MOS finger as its own device, gives a shared
-       diffusion wholly to one finger and as = 0 to the others, which the
-       kit's MOS wrapper replaces by its own estimate. The 5.2 GHz
+   * - Magic writes every MOS finger as its own device. The kit's hv PMOS
+       card gives each device the gate, well and bulk resistance of one
+       finger, whatever its finger count, so the varactors read finger by
+       finger lose less than as one device of ng fingers. The 5.2 GHz
        quadrature read 43 to 44 deg, and the extracted core simulated six
        times slower than its schematic.
      - serious

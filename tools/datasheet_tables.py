@@ -42,13 +42,13 @@ PARAMETERS = {
     "trim_span_gain_2g4":         "Amplitude trim reach each way, 2.4 GHz",
     "trim_span_gain_5g2":         "Amplitude trim reach each way, 5.2 GHz",
     "vce_max":                    "Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm",
-    "vce_max_startup":            "Largest npn13G2 Vce at power-up",
+    "vce_max_startup":            "Largest npn13G2 Vce at power-up, vdd rise 1 µs or more",
     "vce_max_tbus_select":        "Largest npn13G2 Vce, test-bus switching",
     "function_typical":           "Image rejection at mid code, typical",
     "function_corners":           "Image rejection at mid code",
     "function_corners_lo_m3":     "Image rejection at mid code, LO -3 dBm",
     "function_corners_lo_p3":     "Image rejection at mid code, LO +3 dBm, RF -20 dBm",
-    "startup":                    "Settling time after supply ramp",
+    "startup":                    "Settling time after supply ramp, 100 pF RF DC block",
     "test_bus_open_code0":        "Test-bus gates on at select code 0",
     "model_agreement":            "Model conversion gain error",
     "logic_bench":                "Controller testbench failures",
@@ -243,8 +243,13 @@ def electrical(rows, corners, run, partial):
     sentence = (f"The figures below come from {run}. Each is the worst of its row at that corner, "
                 "against the limit of the specification. A dash marks a corner at which the row is not "
                 "judged, and a stretch row gates nothing. In the source column, extracted core means "
-                "transistors with the LO core simulated from its extraction and every other cell from its "
-                "schematic, and schematic means transistors from the schematics alone.")
+                "transistors with the LO core simulated from its extraction, each multi-finger MOS merged "
+                "into one device of ng fingers, and every other cell from its schematic, and schematic "
+                "means transistors from the schematics alone. The 5.2 GHz network is centred on the "
+                "varactors' series loss as the kit's hv PMOS card gives it for such a merged device. "
+                "With every finger simulated as a device of its own, the 5.2 GHz quadrature reads 43 to "
+                "44 deg off (lo_core bench, design review section 6.2, \"Cases met while drawing the "
+                "core\").")
     if missing:
         sentence += f" A figure marked \"{NOT_MEASURED}\" was not produced by that run."
     text = [".. Written by tools/datasheet_tables.py from a signoff values.csv.", ""]

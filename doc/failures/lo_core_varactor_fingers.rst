@@ -27,13 +27,14 @@ below, from ``signoff run signoff/lo_core.toml`` on the extracted netlist and
      - 44.33
 
 Cause: signoff extracts every finger of a multi-finger MOS as its own
-instance, with the source and drain area and perimeter that Magic measures.
-The midpoint of each varactor pair is that junction, and the network is very
-sensitive to it (design failure note "Network moved by the multi-finger
-varactor bits"). Bit 3 of bank A, for example, carries 90.9 um2 and 622 um
-of junction in the extraction, where the schematic's two w=88u ng=8
-instances imply about 73 um2 from the kit's own estimate. Three scratch runs
-of the same bench at typical, not kept in the project, split the shift:
+instance. The kit's hv PMOS card gives each instance the gate, well and bulk
+resistance of one finger, whatever its finger count, so a varactor bit read
+as single-finger devices has less series loss than the one device of ng
+fingers on which the network is centred. The drawn junctions differ as well
+(bit 3 of bank A carries 90.9 um2 and 622 um of junction in the extraction,
+where the schematic's two w=88u ng=8 instances imply about 73 um2 from the
+kit's own estimate). Three scratch runs of the same bench at typical, not
+kept in the project, split the shift:
 
 - the schematic with each varactor bit written as 2^k single-finger
   instances gave 33.07 deg at 5.2 GHz,

@@ -78,10 +78,10 @@ row at each corner.
 | RF input return loss, 2.4 and 5.2 GHz, varactor codes 0, 8, 15 | at least 10 dB | 24.27 dB | ports, slow, whole macro, core extracted |
 | LO input return loss (no row) | | 7.3 dB | ports, fast, 5.2 GHz, varactor code 15, core extracted |
 | Largest npn13G2 Vce, LO +3 dBm, RF -20 dBm | at most 1.5 V | 1.361 V | chip, fast, core extracted |
-| Largest npn13G2 Vce during power-up, ibias early and late | at most 1.5 V | 1.425 V | startup, fast, core extracted |
+| Largest npn13G2 Vce during power-up, ibias early and late, vdd rising from 0 V over at least 1 us (the bench's ramp); a faster rise, such as 100 ns, fails: an npn13G2 goes past 1.5 V at fast (no bench runs it) | at most 1.5 V | 1.425 V | startup, fast, core extracted |
 | Largest npn13G2 Vce, bias rail switched onto a 50 pF cable | at most 1.5 V | 1.397 V | tbus_select, fast, core extracted |
 | Test-bus gates on at select code 0 | 0 | 0 | test_bus, every corner, schematic |
-| Settling after the supply ramp | at most 10 us | 1.00 us | startup, slow, core extracted |
+| Settling after the supply ramp, 100 pF RF DC block | at most 10 us | 1.00 us | startup, slow, core extracted |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic, RTL around the model fitted at typical, Icarus |
 | Controller routing violations, setup and hold slack, 5 % derate | 0, at least 0 ns | 0, 0.788 ns, 0.133 ns | flow, stock OpenROAD flow, slow and fast libraries |
 | Noise figure, double sideband, 2.4 / 5.2 GHz (estimate, stretch) | at most 12 dB | 19.12 / 19.11 dB, missed | noise, fast, core extracted |
