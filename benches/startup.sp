@@ -36,6 +36,10 @@ bibias  0 ibias  i = {100u/300.15} * (temper + 273.15) * v(ibctl)
 * KLU needs gmin stepping in steps of 3: with the default 10 it lost the
 * operating point of the powered start at ff, 2.7 V and 85 C.
 .options klu gminfactor=3
+* Current tolerance 10 pA: with the LO off and the default 1 pA, Newton took
+* about 30 iterations a time point on the extracted cells and the fast run
+* outgrew its time limit. The printed figures are those of 1 pA.
+.options abstol=1e-11
 
 * bias rails and every npn13G2 collector and emitter
 .include build/probes/macro.save
