@@ -37,8 +37,11 @@ bibias  0 ibias  i = {100u/300.15} * (temper + 273.15) * v(ibctl)
 * operating point of the powered start at ff, 2.7 V and 85 C.
 .options klu gminfactor=3
 * Current tolerance 10 pA: with the LO off and the default 1 pA, Newton took
-* about 30 iterations a time point on the extracted cells and the fast run
-* outgrew its time limit. The printed figures are those of 1 pA.
+* 20 to 34 iterations a time point on the extracted cells and the fast run
+* outgrew its time limit. Against 1 pA, the largest Vce moved by at most
+* 0.01 mV and the settling time by at most 0.004 us, at the three corners and
+* the four crossings (failure note "Startup bench past its time limit on the
+* drawn cells").
 .options abstol=1e-11
 
 * bias rails and every npn13G2 collector and emitter
