@@ -15,24 +15,26 @@ Cause: with the LO and RF off, Newton met the default current tolerance of
 1 pA only after 20 to 34 iterations a time point in the ramp run, against
 2 to 4 at 10 pA. At fast the time step held near 2.5 ns up to the end of
 the record, although every saved node had settled. With the couplings under
-0.1 fF grounded instead, the same bench at fast took 82 s in all, and 3130
-time points in its ramp run. A larger Newton limit (itl4 of 40), a larger
+0.1 fF grounded instead, the same bench at fast took 82 s in all, and its
+ramp run wrote 3130 rows. A larger Newton limit (itl4 of 40), a larger
 charge tolerance (chgtol of 1e-13), a larger truncation tolerance (trtol of
 20), reltol of 1e-3 and a voltage tolerance of 10 uV each changed the cost
 by 17 % or less (first 4 us of the ramp run at fast); gear replaced by trap
-took the ramp run to 467 s. Which device or branch fails
-the current test was not found. The chip deck at typical, with the LO on,
+took the ramp run to 467 s. Which device or branch fails the current test
+was not found. The chip deck at typical, with the LO on,
 takes 4 iterations a time point at either tolerance (first 4 ns).
 
 Fix: the startup deck sets ``.options abstol=1e-11``, a current tolerance
-of 10 pA. The circuit and the records are unchanged.
+of 10 pA. The circuit and the records are unchanged. In the clean-clone CI
+of commit 80bc0af the bench took 257 s over its three corners, and its
+longest run 107 s.
 
 Check, outside CI: the startup deck, as ``signoff sim`` wrote it for commit
 dd704ef, run whole at the three sign-off corners and, with the corner lines
 of its header changed, at the four crossings of benches/crossings.toml, each
 at 1 pA and at 10 pA, fourteen ngspice runs side by side on the 8-core
-machine, and read by tools/post.py. The bench
-has no random element, so the seed plays no part. The largest Vce of the
+machine, and read by tools/post.py. The bench has no random element, so the
+seed plays no part. The largest Vce of the
 three runs moved by at most 0.01 mV and the settling time by at most
 0.004 us at every corner.
 
