@@ -87,8 +87,12 @@ proc route {name d s g kd ks kg} {
     set dir_d [side_of $d $y 1]
     set dir_s [side_of $s $y [expr {-$dir_d}]]
     if {$dir_s == $dir_d} { set dir_s [expr {-$dir_d}] }
-    set y_d [strap $name 1 [expr {0.5*$dir_d}]]
-    set y_s [strap $name 0 [expr {0.5*$dir_s}]]
+    # Straps lie 0.5 um off the row's axis, or nearer where a narrow device's
+    # gate bar would come within 0.24 um of a strap on its side: both are
+    # 0.5 um wide lines with a long parallel run (kit rule Mn.e)
+    set off [expr {min(0.5, $::dev($name,gate) - 0.78)}]
+    set y_d [strap $name 1 [expr {$off*$dir_d}]]
+    set y_s [strap $name 0 [expr {$off*$dir_s}]]
     if {$d ne ""} { drop [lindex $d 0] [strip_x $name $kd] $y_d [lindex $d 1] }
     if {$s ne ""} { drop [lindex $s 0] [strip_x $name $ks] $y_s [lindex $s 1] }
     if {$g ne ""} {
