@@ -7,13 +7,14 @@ In the IF amplifier the source and drain straps and the gate bars are
 centred 1.22 um off the row's axis. A strap on the same side at 0.5 um
 left 0.22 um to the bar over the strap's whole run, against the 0.24 um of
 the kit's rule Mn.e (space beside a line wider than 0.39 um, over a run of
-more than 1.0 um). That happened at mt1, m7p, m7n, m8p and m8n of layout/if_amp.tcl, where the
-drain strap spans several vias and the gate bar is on the drain's side.
+more than 1.0 um). That happened at mt1, m7p, m7n, m8p and m8n of
+layout/if_amp.tcl, where the drain strap spans several vias and the gate
+bar is on the drain's side.
 
 The sign-off's DRC did not show it. It runs the kit's KLayout deck, whose
 Mn.e check is a shielded separation between Metal(n) and its own part wider
-than 0.39 um. That part holds a copy of the strap itself, which shields the
-pair whenever both lines are wide. A KLayout separation of Metal2 against
+than 0.39 um. That part holds a copy of the strap itself, which shields
+the pair here, where both lines are wide. A KLayout separation of Metal2 against
 its wide part on the old cell gave no pair shielded and 10 edge pairs
 unshielded.
 
