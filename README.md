@@ -225,8 +225,8 @@ The IF amplifier is drawn by `layout/if_amp.tcl` and signed off alone by
 `signoff run signoff/if_amp.toml`, which ended SIGNOFF PASS on 2026-12-25
 with no DRC error, an LVS match, a cell area of 9690 um2, 682.5 fF of
 extracted wiring capacitance and a loop phase margin of 62.35 deg. The
-kit's KLayout deck that it runs did not report rule Mn.e between two lines
-both wider than 0.39 um, so the cell's Metal2 to Metal5 were also measured
+kit's KLayout deck that it runs did not report the cell's rule Mn.e spaces,
+where both lines were wider than 0.39 um, so the cell's Metal2 to Metal5 were also measured
 once against that rule, outside CI, with no space under 0.24 um left
 (design failure note "Metal2 straps beside the gate bars of the 2 um
 devices"). Its input pair is an ABBA row, its input and
